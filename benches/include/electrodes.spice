@@ -1,0 +1,16 @@
+* Electrode pair and reference electrode
+
+* reference electrode driven to 0.35 V, which is also the vcm target
+Vre ref0 0 0.35
+Rre ref0 re 1k
+
+* working electrode with the signal current (a positive iin flows into in_p)
+Rsp in_p ep 1k
+Cdp ep re 1n
+Rctp ep re 10meg
+Isig re ep {iin}
+
+* second electrode with no signal
+Rsn in_n en 1k
+Cdn en re 1n
+Rctn en re 10meg

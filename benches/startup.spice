@@ -1,0 +1,48 @@
+camdelta startup: supply ramp with the electrodes charged the wrong way
+
+.param iin=0
+.include ip/modulator.spice
+.include benches/include/electrodes.spice
+.include benches/include/logic.spice
+
+* supply ramp and reference
+Vdd vdd 0 pwl(0 0 100u {vdd})
+Iref vdd iref 100n
+
+* channel
+Xmod vdd 0 in_p in_n ref0 iref strobe cmp_rst int_rst dac_pos dac_neg q modulator
+
+* reset held through the ramp
+Vrst rst_n 0 pwl(0 0 150u 0 150.5u {vdd})
+
+* start with the inputs and electrodes discharged
+.ic v(in_p)=0 v(in_n)=0 v(ep)=0 v(en)=0
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* link the compiled logic into the run folder, because d_cosim takes a path relative to it
+shell ln -sf $ROOT/build/logic/camdelta_logic camdelta_logic
+
+save v(in_p) v(in_n) v(vdd)
+tran 0.1u 3m 0 1u
+
+* find the last time either input leaves the 10 mV window
+let error_p = abs(v(in_p) - 0.35)
+let error_n = abs(v(in_n) - 0.35)
+let error = (error_p + error_n + abs(error_p - error_n)) / 2
+let error_end = error[length(error) - 1]
+let error_end_mv = error_end * 1e3
+echo "error_end_mv = $&error_end_mv"
+if error_end < 0.01
+  meas tran t_settle when error=0.01 cross=last
+  let settle = t_settle * 1e3
+  echo "settle_ms = $&settle"
+else
+  echo "inputs not within 10 mV of 0.35 V at the end of the run"
+end
+.endc
+
+.end

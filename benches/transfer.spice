@@ -1,0 +1,42 @@
+camdelta transfer: whole channel with the logic through d_cosim
+
+.param iin=55n
+.include ip/modulator.spice
+.include benches/include/electrodes.spice
+.include benches/include/logic.spice
+
+* supply and reference current
+Vdd vdd 0 {vdd}
+Iref vdd iref 100n
+
+* channel, reset released after 40 us
+Xmod vdd 0 in_p in_n ref0 iref strobe cmp_rst int_rst dac_pos dac_neg q modulator
+Vrst rst_n 0 pwl(0 0 40u 0 40.5u {vdd})
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* link the compiled logic into the run folder, because d_cosim takes a path relative to it
+shell ln -sf $ROOT/build/logic/camdelta_logic camdelta_logic
+
+save v(in_p) v(in_n) v(xmod.outp) v(xmod.outn)
+tran 0.1u 3.34m 0 0.5u
+
+* print the codes for the post script
+eprint code_valid c4 c3 c2 c1 c0 overflow > codes.txt
+
+* measure the integrator swing and the input after the reset opens
+let vod = v(xmod.outp) - v(xmod.outn)
+meas tran swing_max max vod from=60u to=3.34m
+meas tran swing_min min vod from=60u to=3.34m
+let swing_peak = max(abs(swing_max), abs(swing_min))
+echo "swing_peak_v = $&swing_peak"
+meas tran inp_low min v(in_p) from=60u to=3.34m
+meas tran inp_high max v(in_p) from=60u to=3.34m
+echo "inp_min_v = $&inp_low"
+echo "inp_max_v = $&inp_high"
+.endc
+
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who worked from the specification and the plan
+alone, with hand analysis and a behavioural model of the ideal loop. A second reading of the plan added three cases
+(R1 to R3). Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose
+test comes with a later part says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - From reset the predictor rings for about 8 samples and the 24-sample mean moves in steps of 1.04 nA, so
+       the ideal loop alone could use most of the 2 nA transfer budget at +55 nA with a slow electrode pole, DAC
+       gain error and comparator offset.
+     - serious
+     - The output code is the accumulator s. Pulses are left-aligned from slot 1, and the input pair runs 2 uA
+       per side so the electrode pole stays at or below 20 us. The algorithm's share is tracked by a sweep.
+     - ``tests/test_ideal_loop.py`` sweeps the pole (10 to 30 us), DAC gain (-0.5 to +0.5 %) and comparator
+       offset (-5 to +5 mV) at +55 and -30 nA against a 1.3 nA budget. ``make ideal-loop`` prints the worst
+       case, 1.25 nA at every pole, with no case over budget. The transfer rows hold the circuit.
+   * - 2
+     - Any single differing decision moves a 24-sample mean by 1.04 nA, so a model compared over that window
+       fails agreement for small differences in pole, gain or timing.
+     - serious
+     - Agreement is taken over 96 samples after 8 with noise off, and the model carries the electrode pole,
+       strobe time, free first cycle, comparator offset, OTA gain and clipping, DAC gain and per-pulse charge.
+     - model_agreement, with the model (not built yet).
+   * - 3
+     - Mismatch of the input common-mode loop's output devices is a differential input current; small sinks at
+       200 nA give a 3-sigma offset of about 4.5 % of full scale, and no row samples it.
+     - serious
+     - Iq of about 70 nA and output devices of at least 1000 um2 each.
+     - A recorded make target over 40 mismatch samples (not built yet).
+   * - 4
+     - With the kit's flicker data the DAC held on and the common-mode outputs alone exceeded 3 pA/rtHz.
+     - serious
+     - Iq of about 70 nA, DAC devices of at least 1500 um2 (NMOS) and 900 um2 (PMOS), noise budget recomputed.
+     - input_noise, with the largest device contributions printed by the noise bench.
+   * - 5
+     - The DAC mismatch budget left out the bias chain and took 2.3 sigma, about the median worst of 40 samples.
+     - serious
+     - Full-scale sigma of at most 0.3 % including the bias chain, budgeted at 3 sigma, reference mirrors sized
+       like the units.
+     - dac_charge_error over 40 samples at the slow corner, 0 and 70 C.
+   * - 6
+     - A fixed extra charge on every non-zero pulse is a nonlinearity that the +55 nA agreement cannot see; 19 fC
+       brings the SNDR below 66 dB.
+     - serious
+     - At most 8 fC per pulse for each sign. The dac_charge bench gives the gain and the per-pulse charge for
+       each sign, and the model uses all three.
+     - dac_charge figures (qpulse_pos_fc, qpulse_neg_fc); sndr with the model (not built yet).
+   * - 7
+     - A dac_charge bench with no input common-mode loop and no electrodes clips the integrator in its second
+       cycle.
+     - serious
+     - The bench carries the electrodes, the common-mode loop, bias, integrator and DAC, with the balancing
+       current on the electrode.
+     - dac_charge bench.
+   * - 8
+     - A configuration of kind models runs no DRC, LVS or extraction, so the drawn core could not be held to it.
+     - serious
+     - A second locked configuration of kind analog comes with the layout.
+     - Core configuration (with the layout, not built yet).
+   * - 9
+     - The electrode pole was sized with the wrong rule; at 32 us a quarter of a full pulse is still on the
+       electrode at the strobe.
+     - moderate
+     - Pole at or below 20 us at every corner, left-aligned pulses, pole carried in the model.
+     - integrator_loop prints tau_us; sndr with the model (not built yet).
+   * - 10
+     - From reset at +55 nA the integrator peaks at about 0.6 V differential, beyond a +-0.25 V swing.
+     - moderate
+     - Cint of about 25 pF per side and +-0.3 V of linear swing per side at 1.08 V.
+     - The transfer bench prints swing_peak_v; integrator_dc prints the swing.
+   * - 11
+     - A start-up bench that starts the inputs at 0.35 V passes without exercising the slewing.
+     - moderate
+     - The bench starts from .ic with inputs and electrodes at 0 V and the reference electrode at 0.35 V.
+     - startup_time.
+   * - 12
+     - The first plan needed about 50 minutes of CI on 8 cores.
+     - moderate
+     - Both codes in one dac_charge run, short cycles, faults aimed at short rows.
+     - Measured CI time in the README.
+   * - 13
+     - A full-scale step from reset is still 14 nA off after 8 samples, and inputs beyond +-175 nA take about 100
+       samples to recover. No requirement covers them.
+     - minor
+     - The datasheet states step settling and overload recovery.
+     - A recorded make target (not built yet).
+   * - R1
+     - The input common-mode loop's margin was taken at idle only, although an in-range input moves the output
+       devices' current from 20 nA to 120 nA, which moves the second pole and can push the zero into the right
+       half-plane.
+     - serious
+     - The loop is designed and checked at -100, 0 and +100 nA.
+     - input_cm_loop runs all three currents at every corner and pm_deg is the lowest.
+   * - R2
+     - With a 10 Hz sine the third harmonic of the DAC's per-pulse charge falls at 30 Hz, outside the band, so
+       the SNDR row would not see it.
+     - serious
+     - The model's sine is coherent and between 2 and 4 Hz, so the third and fifth harmonics fall in band.
+     - sndr with the model (not built yet; the rule stands in its pending row).
+   * - R3
+     - Overflow was set whenever s left -8..+7, but s always straddles the input, so a steady +90 nA flagged
+       about every other sample.
+     - serious
+     - Overflow is set only while s is outside -10..+10. The ideal loop with the electrode pole at 15 to 20 us
+       settles at +-100 nA into a cycle that reaches +-10, so a -9..+9 window would still flag in-range inputs.
+       Inputs from about 110 nA on are flagged, and step transients from reset can set it too.
+     - ``tests/test_logic.py`` replays the ideal loop's decisions into the logic in Icarus at +90, +100, -100 and
+       +130 nA and checks the codes, pulse widths and overflow.

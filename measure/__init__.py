@@ -1,0 +1,1 @@
+"""Measurements that the camdelta benches leave to a script."""

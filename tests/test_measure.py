@@ -1,0 +1,191 @@
+"""Tests of the bench measurements."""
+
+import numpy as np
+import pytest
+
+from measure import loop, noise, transfer
+from measure.common import MeasureError, read_table
+
+
+def write_loop(path, frequency, tv, ti):
+    rows = ["frequency tv_re tv_im ti_re ti_im"]
+    rows += [f"{f:.9e} {a.real:.9e} {a.imag:.9e} {b.real:.9e} {b.imag:.9e}" for f, a, b in zip(frequency, tv, ti)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def two_pole(frequency, gain, pole1, pole2):
+    s = 1j * frequency
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def injected(loop_gain, ratio):
+    """Return (Tv, Ti) of a loop whose driver-to-load impedance ratio is ratio."""
+    gain = loop_gain * (1 + ratio)
+    return gain + ratio, (gain + 1) / ratio
+
+
+FREQUENCY = np.logspace(0, 6, 601)
+
+
+# Loop gain
+
+def test_margin_of_two_pole_loop():
+    margin, ugf = loop.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1e4, 10, 1e5))
+    assert margin == pytest.approx(51.83, abs=0.1)
+    assert ugf == pytest.approx(78.6e3, rel=0.01)
+
+
+def test_combine_recovers_loop_gain_from_both_injections():
+    true_gain = two_pole(FREQUENCY, 3e3, 20, 2e4)
+    tv, ti = injected(true_gain, 0.37)
+    assert np.allclose(loop.combine(tv, ti), true_gain, rtol=1e-9)
+    assert not np.allclose(tv, true_gain, rtol=1e-3)
+
+
+def test_positive_feedback_is_refused():
+    with pytest.raises(MeasureError, match="negative feedback"):
+        loop.phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1e4, 10, 1e5))
+
+
+def test_loop_without_crossing_is_refused():
+    with pytest.raises(MeasureError, match="0 dB"):
+        loop.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1e9, 1e5, 1e6))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_case_is_lowest_margin_in_either_order(tmp_path, monkeypatch, capsys, order):
+    weak = two_pole(FREQUENCY, 1e4, 10, 3e4)
+    strong = two_pole(FREQUENCY, 1e4, 10, 1e6)
+    for name, gain in zip(order, (weak, strong)):
+        write_loop(tmp_path / f"loop_{name}.dat", FREQUENCY, *injected(gain, 0.2))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    loop.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    expected, _ = loop.phase_margin(FREQUENCY, weak)
+    assert float(printed["pm_deg"]) == pytest.approx(expected, abs=0.05)
+    assert float(printed["pm_deg"]) < 40
+
+
+def test_missing_loop_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no loop"):
+        loop.main()
+
+
+def test_garbled_loop_file_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("frequency tv_re tv_im ti_re ti_im\n1 2 3 4 x\n2 2 3 4 5\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        loop.measure_file(path)
+
+
+def test_loop_file_without_header_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("1 2 3 4 5\n2 2 3 4 5\n")
+    with pytest.raises(MeasureError, match="missing"):
+        read_table(path, loop.COLUMNS)
+
+
+# Band noise
+
+def test_flat_psd_averages_to_its_root():
+    frequency = np.logspace(0, np.log10(20), 50)
+    assert noise.band_average(frequency, np.full(50, 4e-24)) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_flicker_psd_matches_closed_form():
+    frequency = np.logspace(-0.1, 1.4, 400)
+    psd = 1e-23 / frequency
+    expected = np.sqrt(1e-23 * np.log(20) / 19)
+    assert noise.band_average(frequency, psd) == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_outside_band_is_ignored():
+    frequency = np.array([0.5, 0.99, 1.0, 20.0, 20.01, 100.0])
+    psd = np.array([1e-20, 1e-20, 1e-24, 1e-24, 1e-20, 1e-20])
+    assert noise.band_average(frequency, psd) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_band_not_covered_fails():
+    with pytest.raises(MeasureError, match="cover"):
+        noise.band_average(np.array([2.0, 20.0]), np.array([1e-24, 1e-24]))
+
+
+def test_negative_psd_fails():
+    with pytest.raises(MeasureError, match="negative"):
+        noise.band_average(np.array([1.0, 20.0]), np.array([1e-24, -1e-24]))
+
+
+def test_missing_noise_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="missing"):
+        noise.main()
+
+
+# Codes and transfer error
+
+def eprint_table(rows):
+    names = ["code_valid", "c4", "c3", "c2", "c1", "c0"]
+    lines = ["", "**** Results Data ****", "", "Time or Step"] + names + [""]
+    for time, valid, code in rows:
+        bits = format(code & 0x1F, "05b")
+        lines.append(f"{time:.9e}    {valid}s    " + "    ".join(bit + "s" for bit in bits))
+    return "\n".join(lines + ["", "**** Messages ****", ""])
+
+
+def test_spice_numbers():
+    assert transfer.spice_number("55n") == pytest.approx(55e-9)
+    assert transfer.spice_number("-30n") == pytest.approx(-30e-9)
+    assert transfer.spice_number("1.5Meg") == pytest.approx(1.5e6)
+    assert transfer.spice_number("2m") == pytest.approx(2e-3)
+    with pytest.raises(MeasureError):
+        transfer.spice_number("55x")
+
+
+def test_codes_are_taken_at_valid_rising_edges(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(eprint_table([(0, 0, 0), (1e-4, 1, 1), (1.06e-4, 0, 1), (2e-4, 1, -3), (2.06e-4, 0, -3),
+                                  (2.5e-4, 0, 7), (3e-4, 1, 7)]))
+    _, events = transfer.read_events(path, ("code_valid",) + transfer.CODE_BITS)
+    assert transfer.decode_codes(events) == [1, -3, 7]
+
+
+def test_unknown_code_bit_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(eprint_table([(0, 0, 0), (1e-4, 1, 1)]).replace("1.000000000e-04    1s    0s", "1.000000000e-04    1s    Us"))
+    _, events = transfer.read_events(path, ("code_valid",) + transfer.CODE_BITS)
+    with pytest.raises(MeasureError, match="unknown"):
+        transfer.decode_codes(events)
+
+
+def test_garbled_event_row_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(eprint_table([(0, 0, 0), (1e-4, 1, 1)]).replace("1.000000000e-04    1s", "1.000000000e-04"))
+    with pytest.raises(MeasureError, match="bad event row"):
+        transfer.read_events(path, ("code_valid",) + transfer.CODE_BITS)
+
+
+def test_window_error_of_known_codes():
+    codes = [9, -9] * 4 + [4, 5] * 6 + [5, 4] * 6
+    mean, error, error_pct = transfer.window_error(codes, 55e-9)
+    assert mean == pytest.approx(4.5)
+    assert error == pytest.approx(1.25e-9)
+    assert error_pct == pytest.approx(1.25)
+
+
+def test_window_error_sign_follows_input():
+    codes = [0] * 8 + [-2, -3] * 12
+    _, error, error_pct = transfer.window_error(codes, -30e-9)
+    assert error == pytest.approx(-1.25e-9)
+    assert error_pct == pytest.approx(-1.25)
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(MeasureError, match="need 32"):
+        transfer.window_error([4] * 31, 55e-9)
+
+
+def test_transfer_without_input_current_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IIN", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_IIN"):
+        transfer.main()
