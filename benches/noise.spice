@@ -1,0 +1,84 @@
+noise bench
+.include ip/bias.spice
+.include ip/integrator.spice
+.include ip/cmloop.spice
+.include ip/idac.spice
+.include benches/include/electrodes.spice
+.param iin=0
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100n
+
+* front end, DAC held on at code +8
+Xbias vdd 0 iref ib_int ib_cm vdd iref_p iref_n vocm bias
+Xint vdd 0 in_p in_n outp outn vocm 0 ib_int integrator
+Xcm vdd 0 in_p in_n ref0 ib_cm cmloop
+Xdac vdd 0 in_p in_n ref0 vdd 0 iref_p iref_n idac
+
+* DC path across each Cint
+* A bare 1 MOhm from input to output would also have to carry the step from the 0.35 V input
+* common mode to the VDD/2 output common mode, about 250 nA per side, which the input loop cannot
+* sink. The bench source in series takes up both that step and the DAC's 100 nA times R, and the
+* large noiseless R keeps the OTA's voltage noise (seen as vn/R) out of the figure.
+.param rdc=100meg
+Rdc_p in_p dcp {rdc} noisy=0
+Vdc_p outn dcp {vdd/2 - 0.35 - 100n*rdc}
+Rdc_n in_n dcn {rdc} noisy=0
+Vdc_n outp dcn {vdd/2 - 0.35 + 100n*rdc}
+
+* comparator input and wire-load estimates
+Cload_outp outp 0 30f
+Cload_outn outn 0 30f
+Cw_in_p in_p 0 60f
+Cw_in_n in_n 0 60f
+
+.control
+set num_threads=1
+
+* signal source as the noise input
+alter @isig[acmag]=1
+op
+noise v(outp,outn) isig lin 191 1 20 1
+setplot noise1
+
+* input-referred PSD and its band average
+define band(x) (mean(x) * length(x) - (x[0] + x[length(x) - 1]) / 2) / (length(x) - 1)
+let psd = inoise_spectrum^2
+let irn_pa = sqrt(band(psd)) * 1e12
+let refer = (inoise_spectrum / onoise_spectrum)^2
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat psd
+
+* contributions of the DAC and bias devices, referred to the input
+let dac_n_ref = onoise_n.xdac.xmnc0.nsg13_lv_nmos^2
+let dac_n_unit = onoise_n.xdac.xmnc1.nsg13_lv_nmos^2
+let bias_ref = onoise_n.xbias.xmnc0a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc0b.nsg13_lv_nmos^2
+let bias_p_sink = onoise_n.xbias.xmnc1a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc1b.nsg13_lv_nmos^2
+let bias_n_sink = onoise_n.xbias.xmnc2a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc2b.nsg13_lv_nmos^2
+foreach seg 1 2 3 4 5 6 7 8
+  let dac_n_ref = dac_n_ref + onoise_n.xdac.xmn0.xs{$seg}.nsg13_lv_nmos^2
+  let dac_n_unit = dac_n_unit + onoise_n.xdac.xmn1.xs{$seg}.nsg13_lv_nmos^2
+  let bias_ref = bias_ref + onoise_n.xbias.xmn0.xs{$seg}.nsg13_lv_nmos^2
+  let bias_p_sink = bias_p_sink + onoise_n.xbias.xmn1.xs{$seg}.nsg13_lv_nmos^2
+  let bias_n_sink = bias_n_sink + onoise_n.xbias.xmn2.xs{$seg}.nsg13_lv_nmos^2
+end
+let dac_p_ref = onoise_n.xdac.xmp0.nsg13_lv_pmos^2 + onoise_n.xdac.xmpc0.nsg13_lv_pmos^2 + onoise_n.xdac.xrp0.nr1^2
+let dac_p_unit = onoise_n.xdac.xmp1.nsg13_lv_pmos^2 + onoise_n.xdac.xmpc1.nsg13_lv_pmos^2 + onoise_n.xdac.xrp1.nr1^2
+let bias_p_ref = onoise_n.xbias.xmp0.nsg13_lv_pmos^2 + onoise_n.xbias.xmpc0.nsg13_lv_pmos^2 + onoise_n.xbias.xrp0.nr1^2
+let bias_p_out = onoise_n.xbias.xmp1.nsg13_lv_pmos^2 + onoise_n.xbias.xmpc1.nsg13_lv_pmos^2 + onoise_n.xbias.xrp1.nr1^2
+let electrodes = onoise_rctp^2 + onoise_rctn^2 + onoise_rsp^2 + onoise_rsn^2 + onoise_rre^2
+let listed = 0 * psd
+foreach group dac_n_ref dac_n_unit dac_p_ref dac_p_unit bias_ref bias_p_sink bias_n_sink bias_p_out bias_p_ref electrodes
+  let listed = listed + {$group}
+  let contribution = sqrt(band({$group} * refer)) * 1e12
+  echo "irn_{$group}_pa = $&contribution"
+end
+let rest = sqrt(band(psd - listed * refer)) * 1e12
+echo "irn_rest_pa = $&rest"
+
+echo "note: irn_pa is a .noise estimate with the DAC held on; the circuit is clocked, and ngspice has no periodic noise analysis"
+echo "irn_pa = $&irn_pa"
+.endc
+.end
