@@ -1,0 +1,83 @@
+* Input common-mode loop
+
+* The loop is drawn as a core with the amplifier output (amp) and the output
+* source gates (gate) on separate ports, so a testbench can break it there.
+.subckt cmloop_core vdd vss inp inn vcm ib amp gate
+
+* bias input, 100 nA pulled out of ib
+XMPB0 ib ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sink gate bias
+XMPB1 vbn ib vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB1 vbn vbn vss vss sg13_lv_nmos w=3.6u l=140u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+
+* cascode biases
+XMPB2 vbnc ib vdd vdd sg13_lv_pmos w=1.4u l=8u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMNB2 vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNB3 vbpc vbnc vss vss sg13_lv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPB3 vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* zero resistor bias
+* MNR1 matches the Vgs of MN5, so rep sits at the DC level of n1, and MNR2 sets
+* the gate drive of the triode chain from n1. The chain then tracks 1/gm of a
+* device at a fixed current, like the input pair, which keeps the zero and the
+* crossover in place over the corners. Do not tie the chain's gates to vdd: at
+* ff the gate leakage would put tens of nA into n1.
+XMPB4 vrz ib vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR2 vrz vrz rep vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR1 rep rep vss vss sg13_lv_nmos w=1.4u l=2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+
+* input stage, mean of inp and inn against vcm
+XMPTA tail_a ib vdd vdd sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPTB tail_b ib vdd vdd sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA1 n1 inp tail_a tail_a sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMA2 y vcm tail_a tail_a sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMB1 n1 inn tail_b tail_b sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMB2 y vcm tail_b tail_b sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN3 y y vss vss sg13_lv_nmos w=3.7u l=2u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u
+XMN4 n1 y vss vss sg13_lv_nmos w=3.7u l=2u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u
+
+* second stage, 370 nA
+* MNC5 keeps the drain of MN5 low, close to that of its replica MNR1.
+XMP6 amp ib vdd vdd sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNC5 amp vbnc n5d vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN5 n5d n1 vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Miller capacitor, two 8 pF plates
+XCC1 mid amp cap_cmim w=72.5u l=72.5u
+XCC2 mid amp cap_cmim w=72.5u l=72.5u
+
+* zero resistor, about 17 Mohm of triode units
+XMNRZ1 rz1 vrz n1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRZ2 rz2 vrz rz1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRZ3 rz3 vrz rz2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRZ4 rz4 vrz rz3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRZ5 rz5 vrz rz4 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRZ6 rz6 vrz rz5 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRZ7 mid vrz rz6 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output source and sink on inp, about 70 nA idle
+* Sources and sinks are over 1000 um2 each because their mismatch and flicker
+* land on the input as a differential current.
+XMPO_P src_p gate vdd vdd sg13_lv_pmos w=16u l=64u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMPC_P inp vbpc src_p vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNC_P inp vbnc snk_p vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO_P snk_p vbn vss vss sg13_lv_nmos w=7.2u l=140u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+
+* output source and sink on inn
+XMPO_N src_n gate vdd vdd sg13_lv_pmos w=16u l=64u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMPC_N inn vbpc src_n vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNC_N inn vbnc snk_n vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO_N snk_n vbn vss vss sg13_lv_nmos w=7.2u l=140u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+
+* wire-load estimates
+Cw_ib ib vss 20f
+Cw_amp amp vss 20f
+Cw_gate gate vss 20f
+Cw_n1 n1 vss 5f
+Cw_mid mid vss 5f
+.ends cmloop_core
+
+.subckt cmloop vdd vss inp inn vcm ib
+Xcore vdd vss inp inn vcm ib drive drive cmloop_core
+.ends cmloop
