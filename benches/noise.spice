@@ -33,19 +33,23 @@ Cload_outn outn 0 30f
 Cw_in_p in_p 0 60f
 Cw_in_n in_n 0 60f
 
+* start the CMFB sense node at the output common mode, because only pseudo-resistors hold it
+.nodeset v(xint.vcms)={vdd/2}
+
 .control
 set num_threads=1
 
 * signal source as the noise input
 alter @isig[acmag]=1
 op
+let cm_error = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+echo "cm_error_mv = $&cm_error"
 noise v(outp,outn) isig lin 191 1 20 1
 setplot noise1
 
-* input-referred PSD and its band average
+* input-referred PSD for the band average in the post script
 define band(x) (mean(x) * length(x) - (x[0] + x[length(x) - 1]) / 2) / (length(x) - 1)
 let psd = inoise_spectrum^2
-let irn_pa = sqrt(band(psd)) * 1e12
 let refer = (inoise_spectrum / onoise_spectrum)^2
 set wr_singlescale
 set wr_vecnames
@@ -79,6 +83,5 @@ let rest = sqrt(band(psd - listed * refer)) * 1e12
 echo "irn_rest_pa = $&rest"
 
 echo "note: irn_pa is a .noise estimate with the DAC held on; the circuit is clocked, and ngspice has no periodic noise analysis"
-echo "irn_pa = $&irn_pa"
 .endc
 .end

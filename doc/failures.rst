@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each entry is a failure met while the channel was designed, with its cause and the fix that was made.
+
+Logic clocked twice on each clock edge
+--------------------------------------
+
+The first channel run read 2.8 codes for +55 nA, and its code_valid pulses were under 1 ns wide and came at
+irregular times. The bridges into the logic had separate low and high thresholds, so every clock edge passed
+through an unknown state, and the logic took 0 to X and X to 1 as two rising edges. The bridges now use one
+threshold at half the supply, and the same run reads 4.42 codes (0.21 % of full scale).
+
+Gate leakage in the DAC's PMOS mirror
+-------------------------------------
+
+A PMOS pair of eight 10 um segments at W/L 0.14 lost 1.3 % of its current at the typical corner and 2.9 % at the
+fast corner, because the reference has to supply the gate tunnelling current of both gates. A larger pair for
+flicker made it worse, since the leakage grows with area. The pair now runs in deep weak inversion at W/L 9 (900
+um2) with 495 kOhm of rppd source degeneration, which keeps the leakage near 0.05 % per mirror and also cuts the
+pair's flicker noise from 0.97 to 0.37 pA/rtHz.
+
+Low output resistance of the DAC's N mirror
+-------------------------------------------
+
+A self-cascode N mirror left only 90 to 120 mV across its stack and gave 0.2 to 0.8 GOhm of output resistance,
+so the unit current came out 0.26 to 0.86 % high. The N side now uses a stacked-diode reference whose drain sits
+near the unit's own 0.35 V.
+
+Drain sensitivity of the bias sinks at the fast corner
+------------------------------------------------------
+
+At 70 C on the fast corner the bias block's NMOS outputs had only about 4 UT across the stack, and a 4/5 um
+cascode let the current rise 1.2 %/V, 0.4 % at the DAC's P reference node. Two 16/10 um cascodes bring it to
+0.55 %/V.
+
+Long devices outside the model's range
+--------------------------------------
+
+A single 70 um long NMOS and a chain of seven 10 um segments differed by 30 mV in VGS. The model is fitted up to
+L = 10 um, so every long device is a chain of segments of at most 10 um.
+
+Leakage through the zero resistor of the common-mode loop
+---------------------------------------------------------
+
+The first zero resistor was an NMOS in triode with its gate on vdd. Its gate leakage, up to 9 nA at the fast
+corner, flowed into the first stage's output. The resistor is now a chain of seven NMOS triode units whose gates
+come from a replica stack at low VGS, which also makes Rz track 1/gm.
+
+Common-mode loop margin of 37 to 42 degrees
+-------------------------------------------
+
+DIBL in the second-stage device (0.8 V across it against 0.19 V on the replica diode) put the zero resistor's
+gate 30 mV low, so Rz came out half its value and the zero fell to about 4 kHz. A cascode on the second stage
+fixed the drain voltage, and a wider replica device (1.4 um) matched it within 2 mV at every corner.
+
+Slow start-up of the common-mode loop
+-------------------------------------
+
+With 200 nA in the second stage, the 13 to 20 pF of output-device gates slewed at about 6 mV/us, so the inputs
+overshot by 70 mV and settled only after 1.7 ms. The second stage now runs at 370 nA, and the inputs settle in
+0.63 ms at the slow corner.
+
+Comparator hysteresis
+---------------------
+
+The comparator showed +-2.7 mV of hysteresis, and 1 mV decisions came out wrong, because the SR latch's NAND
+gates loaded the two StrongARM outputs differently depending on the stored state. Two inverters on each side now
+give both outputs the same load.
+
+Loop bench with no DC return for the input current
+--------------------------------------------------
+
+The first common-mode loop bench put the whole of +-100 nA into one input with nothing to return its differential
+part, so the inputs split to 0.21 V and 1.08 V and the margin read 12 degrees. In operation the DAC returns the
+differential part on average, so the bench now drives each electrode with half the current, which is the
+common-mode current that the loop sees.
+

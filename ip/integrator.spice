@@ -1,0 +1,124 @@
+* integrator
+
+.subckt integrator_ota vdd vss inp inn outp outn vocm vcms ib cmfb_out load_gate
+
+* bias from ib
+XMPB ib ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Sink bias. The sinks copy XMNF1 at its own drain voltage, because the boost
+* amplifiers hold the fold nodes at vfref. The wide upper device puts vfref
+* near 0.13 V, which leaves the output its swing at 1.08 V.
+XMPN vfg ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNF2 vfg vfg vfref vss sg13_lv_nmos w=150u l=1u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u
+XMNF1 vfref vfg vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pmos cascode bias
+XMNM vbpc vfg vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPCB vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* input pair, weak inversion
+XMPT tail ib vdd vdd sg13_lv_pmos w=88u l=2u ng=44 as=15.64p ad=14.96p ps=107.6u pd=103u
+XMP1 foldn inp tail vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+XMP2 foldp inn tail vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+
+* folding sinks and cascodes
+XMNS1 foldn vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
+XMNS2 foldp vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
+XMNC1 outn gbn foldn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC2 outp gbp foldp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Boost the nmos cascodes. The lv nmos reaches a gm/gds of only about 30, so
+* without this the output resistance and the dc gain stay near 60 dB.
+XMBT1 btn ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBA1 gbn foldn btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBR1 dbn vfref btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBL1 gbn dbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBD1 dbn dbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBT2 btp ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBA2 gbp foldp btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBR2 dbp vfref btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBL2 gbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBD2 dbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cmfb-controlled loads
+XMPS1 topn load_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMPS2 topp load_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMPC1 outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPC2 outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Output common-mode sense. Capacitive sensing follows +-0.3 V per side, where
+* a gate-input pair runs out of headroom or compresses. Four back-to-back diode
+* pairs per side set the dc level and stay close to linear over that swing.
+* Hazard: they are hundreds of gigaohms at 0 C, so a dc analysis with rst low
+* needs abstol=1e-14 and a nodeset near vdd/2. An operating point in reset is
+* always safe, because the reset ties vcms to the outputs.
+XCSP outp vcms cap_cmim w=18.26u l=18.26u
+XCSN outn vcms cap_cmim w=18.26u l=18.26u
+XMRP1 outp prp1 prp1 prp1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP2 prp2 prp1 prp1 prp1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP3 prp2 prp3 prp3 prp3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP4 prp4 prp3 prp3 prp3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP5 prp4 prp5 prp5 prp5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP6 prp6 prp5 prp5 prp5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP7 prp6 prp7 prp7 prp7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP8 vcms prp7 prp7 prp7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN1 outn prn1 prn1 prn1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN2 prn2 prn1 prn1 prn1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN3 prn2 prn3 prn3 prn3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN4 prn4 prn3 prn3 prn3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN5 prn4 prn5 prn5 prn5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN6 prn6 prn5 prn5 prn5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN7 prn6 prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN8 vcms prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* cmfb amplifier, drives the loads through load_gate
+XMNT cmtail vfg vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XMNA cmref vcms cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR cmfb_out vocm cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA cmref cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPR cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire-load estimates
+Cw_inp inp vss 20f
+Cw_inn inn vss 20f
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
+Cw_foldp foldp vss 10f
+Cw_foldn foldn vss 10f
+Cw_vcms vcms vss 5f
+.ends integrator_ota
+
+.subckt integrator_cint inp inn outp outn
+
+* four 6.25 pF units per side for a common-centroid layout
+XC1 outn inp cap_cmim w=64.55u l=64.55u
+XC2 outn inp cap_cmim w=64.55u l=64.55u
+XC3 outn inp cap_cmim w=64.55u l=64.55u
+XC4 outn inp cap_cmim w=64.55u l=64.55u
+XC5 outp inn cap_cmim w=64.55u l=64.55u
+XC6 outp inn cap_cmim w=64.55u l=64.55u
+XC7 outp inn cap_cmim w=64.55u l=64.55u
+XC8 outp inn cap_cmim w=64.55u l=64.55u
+.ends integrator_cint
+
+.subckt integrator_reset vdd vss inp inn outp outn vcms rst
+
+* reset complement
+XMI1 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* short inputs and outputs separately, never an input to an output
+XMSI inp rst inn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN outp rst outn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP outp rstb outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* start the sense node at the output mean
+XMSCP outp rst vcms vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSCN outn rst vcms vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends integrator_reset
+
+.subckt integrator vdd vss inp inn outp outn vocm rst ib
+Xota vdd vss inp inn outp outn vocm vcms ib cmfb cmfb integrator_ota
+Xcint inp inn outp outn integrator_cint
+Xreset vdd vss inp inn outp outn vcms rst integrator_reset
+.ends integrator
