@@ -76,3 +76,33 @@ part, so the inputs split to 0.21 V and 1.08 V and the margin read 12 degrees. I
 differential part on average, so the bench now drives each electrode with half the current, which is the
 common-mode current that the loop sees.
 
+Integrator mirror ratios off by 20 to 25 %
+------------------------------------------
+
+Mirrors built from fingers of different widths gave the folding sinks 2.92 uA instead of 2.4 uA in weak
+inversion, because of the narrow-width effect, and the outputs went to a rail. Every mirror in the integrator is
+now built from one unit finger.
+
+Integrator DC gain of 59 dB
+---------------------------
+
+The kit's lv NMOS reaches a gm/gds of only 25 to 35 even at L = 2 to 8 um, so the folding sinks and cascodes
+limited the output resistance. Gain-boost amplifiers of 100 nA each on the NMOS cascodes bring the gain to 78 to
+88 dB.
+
+Pseudo-resistor common-mode sense
+---------------------------------
+
+A single back-to-back pseudo-resistor from each output to the sense node was several TOhm at the slow corner, so
+operating points and DC sweeps landed in false states, and it saturated above about 0.1 V, so the output common
+mode drifted 0.1 V at 0.6 V differential. Four wider, shorter pairs in series per side stay near-linear to +-0.3
+V, and the reset ties the sense node to the outputs. An operating point with the reset open still needs the sense
+node set near VDD/2 (a .nodeset), so the loop and noise benches give one. A .nodeset on the outputs as well sent
+the noise bench's operating point into a wrong state (11900 pA/rtHz), so only the sense node is set.
+
+Electrode pole near its limit at the fast corner
+------------------------------------------------
+
+The electrode pole was 19.5 us at the fast corner, close to the 20 us limit. The input pair now runs at 2.2 uA per
+side, with the cascode branches cut to 0.3 uA to stay within 6 uA, and the pole is 18.0 us.
+
