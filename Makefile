@@ -18,7 +18,7 @@ $(LOGIC): $(LOGIC_SOURCES)
 # Convert +55 nA and -30 nA once at the typical corner
 conversion: logic
 	signoff sim $(CONFIG) transfer --corner tt
-	@grep -h -e "^codes:" -e "^error_pct" -e "^iin_na" $$(find $(TRANSFER_RUNS) -name run.log | sort)
+	@grep -h -e "^codes:" -e "^error_pct" -e "^iin_na" $$(find $(TRANSFER_RUNS) -name post.log | sort)
 
 check: logic lint test signoff
 

@@ -101,7 +101,9 @@ test comes with a later part says so.
        half-plane.
      - serious
      - The loop is designed and checked at -100, 0 and +100 nA.
-     - input_cm_loop runs all three currents at every corner and pm_deg is the lowest.
+     - input_cm_loop runs all three currents at every corner, with half the input current on each electrode
+       (the common-mode part that the loop carries once the DAC has returned the rest), and input_cm_phase_margin
+       takes the lowest. The lowest is 69.8 deg, at +100 nA on the fast corner.
    * - R2
      - With a 10 Hz sine the third harmonic of the DAC's per-pulse charge falls at 30 Hz, outside the band, so
        the SNDR row would not see it.

@@ -2,6 +2,7 @@
 
 * Long NMOS mirror device, the same chain as the DAC's N unit
 .subckt bias_nstack d g s b
+* 19/10 in two fingers, eight in series: the DAC's N unit chain
 XS1 d  g m1 b sg13_lv_nmos w=19u l=10u ng=2 as=6.46p ad=6.46p ps=39.36u pd=39.36u
 XS2 m1 g m2 b sg13_lv_nmos w=19u l=10u ng=2 as=6.46p ad=6.46p ps=39.36u pd=39.36u
 XS3 m2 g m3 b sg13_lv_nmos w=19u l=10u ng=2 as=6.46p ad=6.46p ps=39.36u pd=39.36u
@@ -25,8 +26,10 @@ XS4 m3 g s  b sg13_lv_nmos w=9.5u l=10u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.6
 .subckt bias vdd vss iref ib_int ib_cm ib_cmp iref_p iref_n vocm
 
 * Reference diode, stacked
+* two 16/10 segments: 20 um cascode for 0.5 %/V at ff, 70 C
 XMNC0a iref iref mnc0_m vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 XMNC0b mnc0_m iref nb_x vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+* same chain as the DAC's N devices, so every N mirror matches
 XMN0 nb_x nb_x vss vss bias_nstack
 
 * Sink for the P unit's reference
@@ -42,7 +45,9 @@ XMNC2a pb_d iref mnc2_m vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=3
 XMNC2b mnc2_m iref nn_x vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
 * PMOS mirror, stacked diodes, degenerated like the DAC's P unit
+* 190 squares: 495 kOhm, as in the DAC's P unit
 XRP0 vdd pb_s0 vss rppd w=0.5u l=48u b=19
+* 90/10 in deep weak inversion, a copy of the DAC's P unit
 XMP0 pb_x pb_x pb_s0 vdd sg13_lv_pmos w=90u l=10u ng=10 as=30.6p ad=30.6p ps=186.8u pd=186.8u
 XMPC0 pb_d pb_d pb_x pb_x sg13_lv_pmos w=100u l=1u ng=10 as=34p ad=34p ps=208.8u pd=208.8u
 
@@ -53,6 +58,7 @@ XMPC1 iref_n pb_d pn_x pn_x sg13_lv_pmos w=100u l=1u ng=10 as=34p ad=34p ps=208.
 
 * Block bias sinks
 XMN3 ni_x nb_x vss vss bias_nshort
+* 4/5 cascode, enough for a block bias line
 XMNC3 ib_int iref ni_x vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN4 nc_x nb_x vss vss bias_nshort
 XMNC4 ib_cm iref nc_x vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -62,6 +68,7 @@ XMNC5 ib_cmp iref nk_x vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68
 * Mid-supply reference
 * Four equal PMOS diodes, each in its own well with its bulk on its source, drop VDD/4 each at a
 * few nA, so the middle node sits at VDD/2.
+* 1/10 diodes: 0.1 to 38 nA over corners
 XMV1 vm1 vm1 vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMV2 vocm vocm vm1 vm1 sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMV3 vm3 vm3 vocm vocm sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -3,12 +3,14 @@
 .subckt integrator_ota vdd vss inp inn outp outn vocm vcms ib cmfb_out load_gate
 
 * bias from ib
+* 2/2 diode for the 100 nA line
 XMPB ib ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Sink bias. The sinks copy XMNF1 at its own drain voltage, because the boost
 * amplifiers hold the fold nodes at vfref. The wide upper device puts vfref
 * near 0.13 V, which leaves the output its swing at 1.08 V.
 XMPN vfg ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 150/1, wide so vfref sits near 0.13 V
 XMNF2 vfg vfg vfref vss sg13_lv_nmos w=150u l=1u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u
 XMNF1 vfref vfg vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -17,18 +19,23 @@ XMNM vbpc vfg vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMPCB vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * input pair, weak inversion
+* 44 unit fingers of 2/2 at ib each: 4.4 uA tail
 XMPT tail ib vdd vdd sg13_lv_pmos w=88u l=2u ng=44 as=15.64p ad=14.96p ps=107.6u pd=103u
+* 160/1 in weak inversion at 2.2 uA: gm about 70 uS, electrode pole 15 to 18 us
 XMP1 foldn inp tail vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
 XMP2 foldp inn tail vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
 
 * folding sinks and cascodes
+* 25 unit fingers of 2/2, the finger of XMNF1: 2.55 uA
 XMNS1 foldn vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
 XMNS2 foldp vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
+* 4/1, gain-boosted
 XMNC1 outn gbn foldn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNC2 outp gbp foldp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Boost the nmos cascodes. The lv nmos reaches a gm/gds of only about 30, so
 * without this the output resistance and the dc gain stay near 60 dB.
+* 2/2 at ib: 100 nA per boost amplifier
 XMBT1 btn ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBA1 gbn foldn btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBR1 dbn vfref btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -41,8 +48,10 @@ XMBL2 gbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMBD2 dbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cmfb-controlled loads
+* 6/2 in three fingers: 0.33 uA per output branch
 XMPS1 topn load_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 XMPS2 topp load_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* 8/1, wide for a low saturation voltage at 1.08 V
 XMPC1 outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPC2 outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -52,8 +61,10 @@ XMPC2 outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u
 * Hazard: they are hundreds of gigaohms at 0 C, so a dc analysis with rst low
 * needs abstol=1e-14 and a nodeset near vdd/2. An operating point in reset is
 * always safe, because the reset ties vcms to the outputs.
+* 0.5 pF per side, 2 % of Cint
 XCSP outp vcms cap_cmim w=18.26u l=18.26u
 XCSN outn vcms cap_cmim w=18.26u l=18.26u
+* 4/0.5, four back-to-back pairs per side: near-linear over +-0.3 V
 XMRP1 outp prp1 prp1 prp1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRP2 prp2 prp1 prp1 prp1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRP3 prp2 prp3 prp3 prp3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -72,9 +83,12 @@ XMRN7 prn6 prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.6
 XMRN8 vcms prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cmfb amplifier, drives the loads through load_gate
+* 2/2 in two fingers: 0.25 uA tail
 XMNT cmtail vfg vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+* 1/1 pair, the CMFB gain needs no more
 XMNA cmref vcms cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR cmfb_out vocm cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2/2 diodes; the vocm side drives the loads at a ratio of 3
 XMPA cmref cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPR cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -91,6 +105,7 @@ Cw_vcms vcms vss 5f
 .subckt integrator_cint inp inn outp outn
 
 * four 6.25 pF units per side for a common-centroid layout
+* 64.55 um square: 6.25 pF, four units per side make 25 pF
 XC1 outn inp cap_cmim w=64.55u l=64.55u
 XC2 outn inp cap_cmim w=64.55u l=64.55u
 XC3 outn inp cap_cmim w=64.55u l=64.55u
@@ -104,15 +119,18 @@ XC8 outp inn cap_cmim w=64.55u l=64.55u
 .subckt integrator_reset vdd vss inp inn outp outn vcms rst
 
 * reset complement
+* minimum inverter
 XMI1 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI2 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * short inputs and outputs separately, never an input to an output
+* 1/1, injection is harmless because the reset opens once at start
 XMSI inp rst inn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN outp rst outn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP outp rstb outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start the sense node at the output mean
+* 0.3/2, only charges the sense capacitors
 XMSCP outp rst vcms vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSCN outn rst vcms vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends integrator_reset
