@@ -38,10 +38,7 @@ Long devices outside the model's range
 --------------------------------------
 
 A single 70 um long NMOS and a chain of seven 10 um segments differed by 30 mV in VGS. The model is fitted up to
-L = 10 um, so every long device is a chain of segments of at most 10 um. The common-mode loop's bias, cascode
-bias, output sources (8 x 16/8 um) and output sinks (14 x 7.2/10 um) were converted too. Its bias voltages moved
-by 20 to 55 mV, but the chained sinks track their chained reference, so Iq stayed within 1 nA and the loop margin
-within 0.6 degrees.
+L = 10 um, so every long device is a chain of segments of at most 10 um.
 
 Leakage through the zero resistor of the common-mode loop
 ---------------------------------------------------------
