@@ -106,3 +106,14 @@ Electrode pole near its limit at the fast corner
 The electrode pole was 19.5 us at the fast corner, close to the 20 us limit. The input pair now runs at 2.2 uA per
 side, with the cascode branches cut to 0.3 uA to stay within 6 uA, and the pole is 18.0 us.
 
+Noise bench operating point at the slow corner
+----------------------------------------------
+
+With the common-mode loop's long devices rebuilt as chains of 10 um segments, every block figure held (Iq within
+1 nA, margin within 0.6 degrees, start-up 0.61 ms), but the noise bench's operating point at the slow corner no
+longer converged. Gmin and source stepping failed, and the transient fallback ended in a wrong state (inputs 76 mV
+apart, 4347 pA/rtHz). A tighter current tolerance, more nodesets, more stepping and a longer transient operating
+point did not help. The cause is the bench's DC problem with the DAC held on: nodes held by pseudo-resistors and
+nA-level diode stacks, and 10 V bench sources that carry the DAC current through 100 MOhm, leave source stepping
+little room. The single long devices are kept until the bench has a robust operating point.
+

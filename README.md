@@ -107,3 +107,22 @@ that everything that failed is listed in `signoff/pending`.
 
 `.ci/run` installs the pinned Python packages, checks that every tool is there, runs `make check` and prints
 `signoff/pending`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `ip/` | one SPICE subcircuit file per analog block, and `modulator.spice`, which wires them |
+| `rtl/` | the channel logic in SystemVerilog (`camdelta_logic` with sequencer, predictor and PWM) |
+| `benches/` | ngspice decks for every row, block benches, shared electrode and logic fragments, and the power command |
+| `measure/` | Python measurements that the decks leave to a script: codes and transfer error, loop margin, band noise |
+| `model/` | the ideal loop used for the algorithm's share of the transfer error |
+| `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the list of open items |
+| `tests/` | Python tests of the measurements, the ideal loop and the logic, and the planted faults |
+| `doc/` | the design review table and the design failures met on the way |
+
+## Status
+
+This is the first cut of the whole channel: every analog block is a schematic with estimated wire loads, and no
+block is drawn yet. The real-number model, the logic's self-checking bench and reset test, the OpenROAD flow, the
+layout of the core and three more planted faults are still to come, and each stands in `signoff/pending`.
