@@ -24,28 +24,28 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), made by
-`signoff run signoff/camdelta.toml` on this commit's sources, except the transfer rows, which were rerun with
-`signoff sim signoff/camdelta.toml transfer` after the bench started from the reset state. Corners are tt (1.2 V,
-27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives).
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet), made by the CI run
+of these circuits on a clean clone (`bash .ci/run`, which runs `signoff run signoff/camdelta.toml`). Corners are
+tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | DC transfer error at +55 and -30 nA (transfer_typical, transfer_error) | <= 2 % FS | 0.21 | 0.21 | 0.21 | met on the schematic |
 | worst DAC charge error, codes +7 and -5, 40 mismatch samples (dac_charge_error) | <= 1.5 % FS | | 0.94 (0 and 70 C) | | met on the schematic; the extracted core is not drawn yet |
+| extra charge per DAC pulse, either sign, 40 samples (dac_charge) | <= 8 fC (plan) | | 0.42 | | met |
 | input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | <= 3 pA/rtHz | 1.52 | 1.56 | 1.44 | met |
 | output common-mode loop phase margin (ota_cmfb_phase_margin) | >= 55 deg | 90.2 | 90.3 | 90.0 | met |
 | input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | >= 55 deg | 78.9 | 81.9 | 69.8 | met |
 | integrator loop phase margin with the electrode (integrator_phase_margin) | >= 55 deg | 94.0 | 94.3 | 93.7 | met |
 | electrode pole tau (integrator_loop) | <= 20 us (plan) | 16.0 | 14.9 | 18.0 | met |
 | input settled within 10 mV after a 100 us supply ramp (startup_time) | <= 2 ms | | 0.61 | | met |
-| total power at 1.2 V (total_power) | <= 22 uW | 9.5 analog only | | | open: the logic's routed power is not built yet |
+| total power at 1.2 V (total_power) | <= 22 uW | 9.7 analog only | | | open: the logic's routed power is not built yet |
 | SNDR, model agreement, SQNR advantage | 66 dB, 1 % FS | | | | open: the model is not built yet |
 | logic bench, reset test, flow and slack rows | 0 | | | | open: not built yet |
 
 The peak integrator swing during the transfer run is 0.46 V differential (ff, +55 nA). The planted fault (the N
-unit's steering swapped) is caught by transfer_typical. The whole `signoff run` took 19.5 minutes on 8 cores. Its
-verdict is SIGNOFF OPEN, not PASS: every row that fails is a part that is not built yet, and each stands in
+unit's steering swapped) is caught by transfer_typical. The whole CI run took 15 minutes on 8 cores, 11.4 of them in the
+row benches and 3.4 in the planted fault. The verdict is SIGNOFF OPEN, not PASS: every row that fails is a part that is not built yet, and each stands in
 `signoff/pending` with its reason.
 
 ## Using the channel
