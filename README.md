@@ -44,8 +44,9 @@ tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passi
 | logic bench, reset test, flow and slack rows | 0 | | | | open: not built yet |
 
 The peak integrator swing during the transfer run is 0.46 V differential (ff, +55 nA). The planted fault (the N
-unit's steering swapped) is caught by transfer_typical. The whole CI run took 15 minutes on 8 cores, 11.4 of them in the
-row benches and 3.4 in the planted fault. The verdict is SIGNOFF OPEN, not PASS: every row that fails is a part that is not built yet, and each stands in
+unit's steering swapped) is caught by transfer_typical. The whole CI run took 15 minutes on 8 cores, 11.4 of them
+in the row benches and 3.4 in the planted fault. The verdict is SIGNOFF OPEN, not PASS: every row that fails is a
+part that is not built yet, and each stands in
 `signoff/pending` with its reason.
 
 ## Using the channel
