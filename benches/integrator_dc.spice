@@ -58,37 +58,33 @@ let idd = -idd_avg*1e6
 let cm_error = (vcm_out - vocm_v)*1e3
 echo "idd_ua = $&idd"
 echo "cm_error_mv = $&cm_error"
-linearize
-let vod = abs(v(outp)-v(outn))
-let vid = abs(v(inp)-v(inn))
-let again = db(abs(deriv(vod)/deriv(vid)))
-meas tran gain_ref find again at=0.5m
-let gain_limit = gain_ref - 6
-meas tran t_drop when again=gain_limit fall=1 from=0.5m
-meas tran vod_drop find vod at=t_drop
-meas tran t_06 when vod=0.6 rise=1
-meas tran gain_06 find again at=t_06
-let swing = vod_drop/2
-echo "gain_db = $&gain_ref"
-echo "swing_pos_v = $&swing"
-echo "gain_swing_pos_db = $&gain_06"
 
-* falling output
-alterparam iin=-2n
-reset
-tran 100u 9m
-linearize
-let vod = abs(v(outp)-v(outn))
-let vid = abs(v(inp)-v(inn))
-let again = db(abs(deriv(vod)/deriv(vid)))
-meas tran gain_ref find again at=0.5m
-let gain_limit = gain_ref - 6
-meas tran t_drop when again=gain_limit fall=1 from=0.5m
-meas tran vod_drop find vod at=t_drop
-meas tran t_06 when vod=0.6 rise=1
-meas tran gain_06 find again at=t_06
-let swing = vod_drop/2
-echo "swing_neg_v = $&swing"
-echo "gain_swing_neg_db = $&gain_06"
+* gain and swing for each output direction
+foreach direction 1 -1
+  if $direction < 0
+    alterparam iin=-2n
+    reset
+    tran 100u 9m
+    set case = neg
+  else
+    set case = pos
+  end
+  linearize
+  let vod = abs(v(outp)-v(outn))
+  let vid = abs(v(inp)-v(inn))
+  let again = db(abs(deriv(vod)/deriv(vid)))
+  meas tran gain_ref find again at=0.5m
+  let gain_limit = gain_ref - 6
+  meas tran t_drop when again=gain_limit fall=1 from=0.5m
+  meas tran vod_drop find vod at=t_drop
+  meas tran t_06 when vod=0.6 rise=1
+  meas tran gain_06 find again at=t_06
+  let swing = vod_drop/2
+  if $direction > 0
+    echo "gain_db = $&gain_ref"
+  end
+  echo "swing_{$case}_v = $&swing"
+  echo "gain_swing_{$case}_db = $&gain_06"
+end
 .endc
 .end

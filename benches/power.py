@@ -22,10 +22,8 @@ DECK = """camdelta power: idle channel with the logic through d_cosim
 .include {root}/benches/include/logic.spice
 
 Vdd vdd 0 {{vdd}}
-Iref vdd iref 100n
-Xmod vdd 0 in_p in_n ref0 iref strobe cmp_rst int_rst dac_pos dac_neg q modulator
-Vrst rst_n 0 pwl(0 0 40u 0 40.5u {{vdd}})
-.ic v(xmod.outp)={{vdd/2}} v(xmod.outn)={{vdd/2}} v(xmod.xint.vcms)={{vdd/2}} v(in_p)=0.35 v(in_n)=0.35 v(q)=0
+.include {root}/benches/include/channel.spice
+.include {root}/benches/include/reset_start.spice
 
 .option method=gear reltol=1e-4
 

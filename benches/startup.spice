@@ -5,12 +5,9 @@ camdelta startup: supply ramp with the electrodes charged the wrong way
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice
 
-* supply ramp and reference
+* supply ramp and channel
 Vdd vdd 0 pwl(0 0 100u {vdd})
-Iref vdd iref 100n
-
-* channel
-Xmod vdd 0 in_p in_n ref0 iref strobe cmp_rst int_rst dac_pos dac_neg q modulator
+.include benches/include/channel.spice
 
 * reset held through the ramp
 Vrst rst_n 0 pwl(0 0 150u 0 150.5u {vdd})

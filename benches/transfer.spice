@@ -5,17 +5,10 @@ camdelta transfer: whole channel with the logic through d_cosim
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice
 
-* supply and reference current
+* supply, channel and reset
 Vdd vdd 0 {vdd}
-Iref vdd iref 100n
-
-* channel, reset released after 40 us
-Xmod vdd 0 in_p in_n ref0 iref strobe cmp_rst int_rst dac_pos dac_neg q modulator
-Vrst rst_n 0 pwl(0 0 40u 0 40.5u {vdd})
-
-* start from the reset state, because the logic's first outputs reach the analog side only after the
-* first time step and an integrator with its reset open has no operating point
-.ic v(xmod.outp)={vdd/2} v(xmod.outn)={vdd/2} v(xmod.xint.vcms)={vdd/2} v(in_p)=0.35 v(in_n)=0.35 v(q)=0
+.include benches/include/channel.spice
+.include benches/include/reset_start.spice
 
 .option method=gear reltol=1e-4
 
