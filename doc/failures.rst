@@ -117,3 +117,12 @@ point did not help. The cause is the bench's DC problem with the DAC held on: no
 nA-level diode stacks, and 10 V bench sources that carry the DAC current through 100 MOhm, leave source stepping
 little room. The single long devices are kept until the bench has a robust operating point.
 
+Transfer bench operating point at the slow corner
+-------------------------------------------------
+
+The first full run reported that the transfer bench's operating point at the slow corner converged only through
+ngspice's transient fallback. The co-simulated logic delivers its first outputs only after the first time step,
+so at the operating point int_rst is still low, and an integrator with its reset open and a DC input current has
+no operating point. The channel benches now start from the reset state with .ic on the integrator outputs, its
+sense node, the inputs and q, and the operating point converges at every corner with the same codes.
+
