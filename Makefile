@@ -5,7 +5,7 @@ LOGIC := build/logic/camdelta_logic
 CONFIG := signoff/camdelta.toml
 TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 
-.PHONY: all python logic conversion check test lint signoff ideal-loop clean
+.PHONY: all python logic conversion check test lint signoff ideal-loop acquisition crossed comparator-offset input-offset clean
 
 all: conversion
 
@@ -43,6 +43,23 @@ signoff: python logic
 
 ideal-loop: python
 	python3 -m model.ideal_loop
+
+# Acquisition from reset: the ideal loop's table, then +-100 nA on transistors at ss for 80 cycles
+acquisition: python logic
+	python3 -m model.ideal_loop --acquisition
+	signoff sim $(CONFIG) transfer --corner ss --at iin=100n,-100n --at cycles=80 --out build/acquisition
+	@grep -h -e "^codes:" -e "error_pct" -e "^iin_na" -e "late_" $$(find build/acquisition -name post.log | sort)
+
+# Block benches at the crossed corners, judged against the rows of those benches
+crossed: python logic
+	python3 benches/targets.py crossed
+
+# Spreads over 40 fixed-seed mismatch samples
+comparator-offset: python
+	python3 benches/targets.py comparator_offset
+
+input-offset: python
+	python3 benches/targets.py input_offset
 
 clean:
 	rm -rf build

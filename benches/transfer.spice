@@ -1,6 +1,8 @@
 camdelta transfer: whole channel with the logic through d_cosim
 
-.param iin=55n
+.param iin=55n cycles=33
+* run length, to the end of the last cycle after the reset opens at 40 us
+.csparam tstop={cycles*100u + 40u}
 .include ip/modulator.spice
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice
@@ -19,19 +21,19 @@ set num_threads=1
 shell ln -sf $ROOT/build/logic/camdelta_logic camdelta_logic
 
 save v(in_p) v(in_n) v(xmod.outp) v(xmod.outn)
-tran 0.1u 3.34m 0 0.5u
+tran 0.1u $&tstop 0 0.5u
 
 * print the codes for the post script
 eprint code_valid c4 c3 c2 c1 c0 overflow > codes.txt
 
 * measure the integrator swing and the input after the reset opens
 let vod = v(xmod.outp) - v(xmod.outn)
-meas tran swing_max max vod from=60u to=3.34m
-meas tran swing_min min vod from=60u to=3.34m
+meas tran swing_max max vod from=60u to=$&tstop
+meas tran swing_min min vod from=60u to=$&tstop
 let swing_peak = max(abs(swing_max), abs(swing_min))
 echo "swing_peak_v = $&swing_peak"
-meas tran inp_low min v(in_p) from=60u to=3.34m
-meas tran inp_high max v(in_p) from=60u to=3.34m
+meas tran inp_low min v(in_p) from=60u to=$&tstop
+meas tran inp_high max v(in_p) from=60u to=$&tstop
 echo "inp_min_v = $&inp_low"
 echo "inp_max_v = $&inp_high"
 .endc

@@ -104,6 +104,12 @@ def main():
     report("error_na", error * 1e9)
     report("error_pct", abs(error_pct))
 
+    # Judge a long run by its last window too, to show recovery from reset overload
+    if len(codes) >= SETTLE + 2 * WINDOW:
+        late_mean, late_error, late_error_pct = window_error(codes, iin, settle=len(codes) - WINDOW)
+        report("late_mean_code", late_mean, 6)
+        report("late_error_pct", abs(late_error_pct))
+
 
 if __name__ == "__main__":
     try:

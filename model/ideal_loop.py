@@ -1,6 +1,7 @@
 """Ideal camdelta loop: 16 slots, strobe, IIR predictor and the electrode pole as a lag."""
 
 import math
+import sys
 from dataclasses import dataclass
 
 SAMPLE_PERIOD = 100e-6
@@ -25,6 +26,7 @@ class Loop:
     def run(self, iin, samples=32):
         """Return the output codes s[1..samples] for a steady input current from reset."""
         charge = 0.0
+        self.peak_charge = 0.0
         lag = 0.0
         s = 0
         d = 0
@@ -42,6 +44,7 @@ class Loop:
                 delivered = dac * duration
                 lag = dac
             charge += iin * duration - delivered
+            self.peak_charge = max(self.peak_charge, abs(charge))
 
         while len(codes) < samples:
             # Run one cycle of left-aligned pulses, then strobe
@@ -84,7 +87,44 @@ def sweep():
                     yield tau, dac_gain, offset, iin, window_error(loop.run(iin), iin)
 
 
+TYPICAL_TAU = 16e-6
+ACQUISITION_INPUTS = tuple(step * 10e-9 for step in range(-10, 11) if step)
+ACQUISITION_TOLERANCE = 2e-9
+
+
+def acquisition(iin, tau=TYPICAL_TAU, samples=200, tolerance=ACQUISITION_TOLERANCE, count=24):
+    """Return the first sample from which every mean over count codes stays within tolerance of iin.
+
+    None means that the means are still outside the tolerance at the end of the run.
+    """
+    codes = Loop(tau).run(iin, samples)
+    starts = range(samples - count + 1)
+    outside = [start for start in starts if abs(sum(codes[start:start + count]) / count * LSB - iin) > tolerance]
+    first = outside[-1] + 1 if outside else 0
+    return first if first < len(starts) else None
+
+
+def acquisition_table(tau=TYPICAL_TAU):
+    """Yield (iin, samples to acquire, 8 + 24 window error, peak differential swing) from reset."""
+    for iin in ACQUISITION_INPUTS:
+        loop = Loop(tau)
+        error = window_error(loop.run(iin), iin)
+        yield iin, acquisition(iin, tau), error, loop.peak_charge / CINT
+
+
+def print_acquisition():
+    print(f"acquisition from reset, electrode pole {TYPICAL_TAU * 1e6:.0f} us, "
+          f"means of 24 codes within {ACQUISITION_TOLERANCE * 1e9:.0f} nA")
+    print("iin_na  samples  error_8_24_na  peak_swing_v")
+    for iin, samples, error, swing in acquisition_table():
+        shown = "never" if samples is None else str(samples)
+        print(f"{iin * 1e9:6.0f}  {shown:>7}  {error * 1e9:13.2f}  {swing:12.2f}")
+
+
 def main():
+    if "--acquisition" in sys.argv[1:]:
+        print_acquisition()
+        return
     print("tau_us  worst_error_na  cases_over_budget")
     results = list(sweep())
     for tau in TAUS:

@@ -41,3 +41,28 @@ CASES = [(tau, gain, offset, iin) for tau in ideal_loop.TAUS for gain in ideal_l
 def test_algorithm_error_within_budget(tau, gain, offset, iin):
     error = window_error(Loop(tau, gain, offset).run(iin), iin)
     assert abs(error) <= ideal_loop.ALGORITHM_BUDGET
+
+
+# Acquisition from reset
+
+def test_first_cycle_charge_is_input_times_period():
+    loop = Loop(tau=0)
+    loop.run(50e-9, samples=1)
+    assert loop.peak_charge == pytest.approx(5e-12, rel=1e-9)
+
+
+def test_small_input_acquires_at_once():
+    assert ideal_loop.acquisition(30e-9) == 0
+
+
+@pytest.mark.parametrize("large, small", [(100e-9, 60e-9), (-100e-9, -60e-9)])
+def test_larger_input_acquires_later(large, small):
+    assert ideal_loop.acquisition(large) > ideal_loop.acquisition(small) > 0
+
+
+def test_acquisition_is_symmetric_in_sign():
+    assert ideal_loop.acquisition(-90e-9) == ideal_loop.acquisition(90e-9)
+
+
+def test_input_beyond_range_never_acquires():
+    assert ideal_loop.acquisition(250e-9) is None

@@ -189,3 +189,28 @@ def test_transfer_without_input_current_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_IIN", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_IIN"):
         transfer.main()
+
+
+def run_transfer(tmp_path, monkeypatch, capsys, codes, iin):
+    rows = [(0, 0, 0)]
+    for index, code in enumerate(codes):
+        rows += [(1e-4 * (index + 1), 1, code), (1e-4 * (index + 1) + 6e-6, 0, code)]
+    (tmp_path / "codes.txt").write_text(eprint_table(rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IIN", iin)
+    transfer.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_long_run_reports_its_last_window(tmp_path, monkeypatch, capsys):
+    codes = [13, 12] * 16 + [9, 7] * 12 + [8, 9] * 12
+    figures = run_transfer(tmp_path, monkeypatch, capsys, codes, "100n")
+    assert float(figures["error_pct"]) == pytest.approx(56.25)
+    assert float(figures["late_mean_code"]) == pytest.approx(8.5)
+    assert float(figures["late_error_pct"]) == pytest.approx(6.25)
+
+
+def test_short_run_has_no_late_window(tmp_path, monkeypatch, capsys):
+    figures = run_transfer(tmp_path, monkeypatch, capsys, [0] * 8 + [-2, -3] * 12 + [-2], "-30n")
+    assert "late_error_pct" not in figures
+    assert float(figures["error_pct"]) == pytest.approx(1.25)
