@@ -5,7 +5,7 @@ LOGIC := build/logic/camdelta_logic
 CONFIG := signoff/camdelta.toml
 TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 
-.PHONY: all python logic conversion check test lint signoff ideal-loop acquisition crossed comparator-offset input-offset clean
+.PHONY: all python logic conversion check test lint signoff ideal-loop acquisition transfer-schematic crossed comparator-offset input-offset clean
 
 all: conversion
 
@@ -44,11 +44,21 @@ signoff: python logic
 ideal-loop: python
 	python3 -m model.ideal_loop
 
-# Acquisition from reset: the ideal loop's table, then +-100 nA on transistors at ss for 80 cycles
+# Acquisition from reset: the ideal loop's table, then +-100 nA on transistors at ss for 80 cycles.
+# signoff reports the transfer rows missed at +-100 nA, since they hold at +55 and -30 nA only, so its exit
+# status is ignored here and each run must still print its late window.
+ACQUISITION_LOGS = $$(find build/acquisition -name post.log | sort) /dev/null
+
 acquisition: python logic
 	python3 -m model.ideal_loop --acquisition
-	signoff sim $(CONFIG) transfer --corner ss --at iin=100n,-100n --at cycles=80 --out build/acquisition
-	@grep -h -e "^codes:" -e "error_pct" -e "^iin_na" -e "late_" $$(find build/acquisition -name post.log | sort)
+	-signoff sim $(CONFIG) transfer --corner ss --at iin=100n,-100n --at cycles=80 --out build/acquisition
+	@grep -h -e "^codes:" -e "error_pct" -e "^iin_na" -e "late_" $(ACQUISITION_LOGS)
+	@test "$$(cat $(ACQUISITION_LOGS) | grep -c '^late_error_pct')" -eq 2
+
+# The transfer rows on the schematics, for comparison with the extracted core
+transfer-schematic: python logic
+	signoff sim $(CONFIG) transfer --corner tt,ss,ff --schematic --out build/transfer_schematic
+	@grep -h -e "^iin_na" -e "^error_pct" $$(find build/transfer_schematic -name post.log | sort)
 
 # Block benches at the crossed corners, judged against the rows of those benches
 crossed: python logic
