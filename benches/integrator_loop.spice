@@ -1,5 +1,7 @@
 integrator differential loop gain and electrode pole
 .include ip/integrator.spice
+.include benches/include/electrodes.spice
+.param iin=0
 * The CMFB sense node is held by pseudo-resistors of hundreds of gigaohms at
 * the slow corner, so the current tolerance is tightened for the operating point.
 .option method=gear reltol=1e-4 abstol=1e-14
@@ -12,28 +14,17 @@ Rbot vocm 0 10meg
 Ibias ib 0 100n
 Vrst rst 0 0
 
-* electrodes
-Vref ref0 0 0.35
-Rsp inp ep 1k
-Cdp ep re 1n
-Rctp ep re 10meg
-Isig re ep 0 ac 0
-Rsn inn en 1k
-Cdn en re 1n
-Rctn en re 10meg
-Rre re ref0 1k
-
 * integrator with both output wires broken between the amplifier and Cint
-Xota vdd 0 inp inn outap outan vocm vcms ib cmfb cmfb integrator_ota
-Xreset vdd 0 inp inn outap outan vcms rst integrator_reset
+Xota vdd 0 in_p in_n outap outan vocm vcms ib cmfb cmfb boostn boostn boostp boostp integrator_ota
+Xreset vdd 0 in_p in_n outap outan vcms rst integrator_reset
 Vinjp outbp outap 0 ac 1
 Vinjn outbn outan 0 ac 1 180
 Iinjp 0 outap 0 ac 0
 Iinjn 0 outan 0 ac 0 180
 
 * probes for the current into Cint
-Vcintp inp cintp 0
-Vcintn inn cintn 0
+Vcintp in_p cintp 0
+Vcintn in_n cintn 0
 Xcint cintp cintn outbp outbn integrator_cint
 
 * comparator preamplifier load

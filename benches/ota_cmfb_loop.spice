@@ -1,5 +1,7 @@
 integrator output common-mode loop gain
 .include ip/integrator.spice
+.include benches/include/electrodes.spice
+.param iin=0
 * The CMFB sense node is held by pseudo-resistors of hundreds of gigaohms at
 * the slow corner, so the current tolerance is tightened for the operating point.
 .option method=gear reltol=1e-4 abstol=1e-14
@@ -12,21 +14,10 @@ Rbot vocm 0 10meg
 Ibias ib 0 100n
 Vrst rst 0 0
 
-* electrodes
-Vref ref0 0 0.35
-Rsp inp ep 1k
-Cdp ep re 1n
-Rctp ep re 10meg
-Isig re ep 0
-Rsn inn en 1k
-Cdn en re 1n
-Rctn en re 10meg
-Rre re ref0 1k
-
 * integrator with the load gate line broken
-Xota vdd 0 inp inn outp outn vocm vcms ib cma cmb integrator_ota
-Xcint inp inn outp outn integrator_cint
-Xreset vdd 0 inp inn outp outn vcms rst integrator_reset
+Xota vdd 0 in_p in_n outp outn vocm vcms ib cma cmb boostn boostn boostp boostp integrator_ota
+Xcint in_p in_n outp outn integrator_cint
+Xreset vdd 0 in_p in_n outp outn vcms rst integrator_reset
 Vinj cmb cma 0 ac 1
 Iinj 0 cma 0 ac 0
 

@@ -126,3 +126,22 @@ so at the operating point int_rst is still low, and an integrator with its reset
 no operating point. The channel benches now start from the reset state with .ic on the integrator outputs, its
 sense node, the inputs and q, and the operating point converges at every corner with the same codes.
 
+
+Gain-boost loops with 43 to 57 degrees of margin
+------------------------------------------------
+
+Broken between the boost amplifier and the cascode gate, with every other loop closed, the two gain-boost loops
+had 44 degrees at the typical corner, 43 at the slow corner and 57 at the fast corner, crossing over at 6.7 to 10
+MHz. Nothing set a dominant pole at the boost output, so the crossover landed on the fold-node pole near 8 MHz.
+A 100 fF MIM capacitor from each boost output to vss now brings the crossover down to 1.0 to 1.5 MHz, and the
+margin is 83 to 86 degrees at every corner, also at 1.08 V and 70 C. The break points are pins of the OTA, and
+the boost_loop bench measures both sides.
+
+Output common mode 22.6 mV high at the fast corner
+--------------------------------------------------
+
+The CMFB pair split 176/105 nA at the fast corner, and the output common mode sat 22.6 mV above vocm. The tail
+was a 2 um device mirrored from XMNF1, which sits at only 0.1 to 0.14 V, so DIBL put the tail 10 to 37 % above
+its ratio while the load mirror needed nearly the same current at every corner. The tail is now a chain of four
+2 um segments, and cross-coupled loads of half the diode size cut the imbalance the loop needs to a third. The
+error is -0.4 mV at the typical corner, -2.1 mV at the slow corner and 2.5 mV at the fast corner.

@@ -1,6 +1,7 @@
 * integrator
 
 .subckt integrator_ota vdd vss inp inn outp outn vocm vcms ib cmfb_out load_gate
++ boostn_out boostn_gate boostp_out boostp_gate
 
 * bias from ib
 * 2/2 diode for the 100 nA line
@@ -30,22 +31,27 @@ XMP2 foldp inn tail vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.
 XMNS1 foldn vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
 XMNS2 foldp vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
 * 4/1, gain-boosted
-XMNC1 outn gbn foldn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNC2 outp gbp foldp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC1 outn boostn_gate foldn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC2 outp boostp_gate foldp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Boost the nmos cascodes. The lv nmos reaches a gm/gds of only about 30, so
 * without this the output resistance and the dc gain stay near 60 dB.
 * 2/2 at ib: 100 nA per boost amplifier
 XMBT1 btn ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBA1 gbn foldn btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBA1 boostn_out foldn btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBR1 dbn vfref btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBL1 gbn dbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBL1 boostn_out dbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBD1 dbn dbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBT2 btp ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBA2 gbp foldp btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBA2 boostp_out foldp btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBR2 dbp vfref btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBL2 gbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBL2 boostp_out dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBD2 dbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Dominant pole of each boost loop. About 100 fF puts the boost crossover
+* near 1 to 1.5 MHz, far above the integrator's 10 kHz and well under the
+* fold-node pole near 8 MHz.
+XCBN boostn_out vss cap_cmim w=8.16u l=8.16u
+XCBP boostp_out vss cap_cmim w=8.16u l=8.16u
 
 * cmfb-controlled loads
 * 6/2 in three fingers: 0.33 uA per output branch
@@ -83,14 +89,22 @@ XMRN7 prn6 prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.6
 XMRN8 vcms prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cmfb amplifier, drives the loads through load_gate
-* 2/2 in two fingers: 0.25 uA tail
-XMNT cmtail vfg vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+* Tail as four 20/2 segments, 2.5 times XMNF1. A single 2 um device ran 10 to
+* 37 % above its ratio from DIBL, because XMNF1 sits at only 0.1 to 0.14 V.
+XMNT1 cmtail vfg cmt1 vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
+XMNT2 cmt1 vfg cmt2 vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
+XMNT3 cmt2 vfg cmt3 vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
+XMNT4 cmt3 vfg vss vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
 * 1/1 pair, the CMFB gain needs no more
 XMNA cmref vcms cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR cmfb_out vocm cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 2/2 diodes; the vocm side drives the loads at a ratio of 3
-XMPA cmref cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPR cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1.5/2 diodes, the vocm side drives the loads at a ratio of 4
+XMPA cmref cmref vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPR cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Cross-coupled half-size loads cut the pair imbalance that the output
+* common mode needs to a third, to about 2 mV at every corner.
+XMPXA cmref cmfb_out vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMPXR cmfb_out cmref vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * wire-load estimates
 Cw_inp inp vss 20f
@@ -136,7 +150,7 @@ XMSCN outn rst vcms vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.2
 .ends integrator_reset
 
 .subckt integrator vdd vss inp inn outp outn vocm rst ib
-Xota vdd vss inp inn outp outn vocm vcms ib cmfb cmfb integrator_ota
+Xota vdd vss inp inn outp outn vocm vcms ib cmfb cmfb boostn boostn boostp boostp integrator_ota
 Xcint inp inn outp outn integrator_cint
 Xreset vdd vss inp inn outp outn vcms rst integrator_reset
 .ends integrator
