@@ -5,7 +5,7 @@ LOGIC := build/logic/camdelta_logic
 CONFIG := signoff/camdelta.toml
 TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 
-.PHONY: all logic conversion check test lint signoff ideal-loop clean
+.PHONY: all logic conversion check test lint signoff ideal-loop layout clean
 
 all: conversion
 
@@ -33,6 +33,12 @@ signoff: logic
 
 ideal-loop:
 	python3 -m model.ideal_loop
+
+# Draw the core's leaf cells into build/layout
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 clean:
 	rm -rf build

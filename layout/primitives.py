@@ -1,0 +1,326 @@
+# Layout primitives
+
+import os
+import sys
+
+import klayout.db as db
+
+KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path.insert(0, KIT_PYTHON)
+sys.path.insert(0, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# cut layer between each metal and the next, with size, space and the
+# enclosure that both metals keep around it
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.29, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.1),
+}
+TOPVIA1_TOP_ENCLOSURE = 0.42
+
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+CONT_ENCLOSURE = 0.07
+METAL1_CONT_ENCLOSURE = 0.05
+
+# minimum widths of routing
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
+
+
+class Canvas:
+    """One top cell of a layout, drawn in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.ports = []
+
+    def layer(self, name, datatype=None):
+        number, kind = LAYERS[name]
+        return self.layout.layer(number, kind if datatype is None else datatype)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(layer)).insert(box)
+        return box
+
+    def wire(self, layer, points, width):
+        """Path with square ends extended by half the width, so bends close."""
+        path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+        self.cell.shapes(self.layer(layer)).insert(path)
+        return path
+
+    def ring(self, layer, x1, y1, x2, y2, width):
+        """Closed rectangular ring whose outer edge is the given box."""
+        self.rect(layer, x1, y1, x2, y1 + width)
+        self.rect(layer, x1, y2 - width, x2, y2)
+        self.rect(layer, x1, y1, x1 + width, y2)
+        self.rect(layer, x2 - width, y1, x2, y2)
+
+    def place(self, child, x, y, rotation=0, mirror=False):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        return trans
+
+    def label(self, layer, x, y, text, size=0.4):
+        """Port: a pin shape and its text on the metal's pin purpose."""
+        number, _ = LAYERS[layer]
+        pin = self.layout.layer(number, 2)
+        half = size / 2
+        self.cell.shapes(pin).insert(db.DBox(x - half, y - half, x + half, y + half))
+        self.cell.shapes(pin).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        self.ports.append(text)
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        keep = self.layout.cell(self.cell.cell_index())
+        self.layout.write(path, _only_cell_options(self.layout, keep))
+
+
+def _only_cell_options(layout, cell):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_all_cells = False
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    return options
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+# Cuts
+
+def _cut_array(canvas, cut, x1, y1, x2, y2, size, space):
+    """Fill a box with as many cuts as fit, centred."""
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    start_x = (x1 + x2) / 2 - (columns * pitch - space) / 2
+    start_y = (y1 + y2) / 2 - (rows * pitch - space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = _snap(start_x + i * pitch)
+            y = _snap(start_y + j * pitch)
+            canvas.rect(cut, x, y, x + size, y + size)
+
+
+def _snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+def via(canvas, x1, y1, x2, y2, bottom, top):
+    """Via stack from metal bottom to metal top, with every metal between drawn over the box.
+
+    The box is the metal area; the cuts fill it minus their enclosure. A box too small for one
+    cut is grown around its centre.
+    """
+    first = METALS.index(bottom)
+    last = METALS.index(top)
+    for index in range(first, last):
+        metal = METALS[index]
+        cut, size, space, enclosure = CUTS[metal]
+        upper_enclosure = TOPVIA1_TOP_ENCLOSURE if metal == "Metal5" else enclosure
+        margin = max(enclosure, upper_enclosure)
+        bx1, by1, bx2, by2 = _grow_to(x1, y1, x2, y2, size + 2 * margin)
+        canvas.rect(metal, bx1, by1, bx2, by2)
+        canvas.rect(METALS[index + 1], bx1, by1, bx2, by2)
+        _cut_array(canvas, cut, bx1 + margin, by1 + margin, bx2 - margin, by2 - margin, size, space)
+
+
+def _grow_to(x1, y1, x2, y2, minimum):
+    if x2 - x1 < minimum:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - minimum / 2, middle + minimum / 2
+    if y2 - y1 < minimum:
+        middle = (y1 + y2) / 2
+        y1, y2 = middle - minimum / 2, middle + minimum / 2
+    return _snap(x1), _snap(y1), _snap(x2), _snap(y2)
+
+
+def contacts(canvas, x1, y1, x2, y2, base):
+    """Contacts from Activ or GatPoly to Metal1 over a box of the base layer."""
+    bx1, by1, bx2, by2 = _grow_to(x1, y1, x2, y2, CONT_SIZE + 2 * CONT_ENCLOSURE)
+    canvas.rect(base, bx1, by1, bx2, by2)
+    inner = (bx1 + CONT_ENCLOSURE, by1 + CONT_ENCLOSURE, bx2 - CONT_ENCLOSURE, by2 - CONT_ENCLOSURE)
+    _cut_array(canvas, "Cont", *inner, CONT_SIZE, CONT_SPACE)
+    mx1, my1, mx2, my2 = _grow_to(*inner, CONT_SIZE + 2 * METAL1_CONT_ENCLOSURE)
+    canvas.rect("Metal1", min(mx1, inner[0] - METAL1_CONT_ENCLOSURE), min(my1, inner[1] - METAL1_CONT_ENCLOSURE),
+                max(mx2, inner[2] + METAL1_CONT_ENCLOSURE), max(my2, inner[3] + METAL1_CONT_ENCLOSURE))
+    return bx1, by1, bx2, by2
+
+
+# Taps and rings
+
+def tap_ring(canvas, x1, y1, x2, y2, kind, width=0.5):
+    """Substrate (kind "p") or well (kind "n") tie ring whose outer Activ edge is the box.
+
+    A p ring gets pSD over it. An n ring gets NWell around it, which the caller merges with the
+    well of the devices inside.
+    """
+    canvas.ring("Activ", x1, y1, x2, y2, width)
+    canvas.ring("Metal1", x1, y1, x2, y2, width)
+    inner = width - 2 * CONT_ENCLOSURE
+    for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                               (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
+        _cut_array(canvas, "Cont", bx1 + CONT_ENCLOSURE, by1 + CONT_ENCLOSURE,
+                   bx2 - CONT_ENCLOSURE, by2 - CONT_ENCLOSURE, CONT_SIZE, CONT_SPACE)
+    if kind == "p":
+        canvas.ring("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1, width + 0.2)
+    else:
+        canvas.rect("NWell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
+    return inner
+
+
+def tap_strip(canvas, x1, y1, x2, y2, kind):
+    """Straight substrate or well tie with its contacts and Metal1."""
+    canvas.rect("Activ", x1, y1, x2, y2)
+    canvas.rect("Metal1", x1, y1, x2, y2)
+    _cut_array(canvas, "Cont", x1 + CONT_ENCLOSURE, y1 + CONT_ENCLOSURE, x2 - CONT_ENCLOSURE, y2 - CONT_ENCLOSURE,
+               CONT_SIZE, CONT_SPACE)
+    if kind == "p":
+        canvas.rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    else:
+        canvas.rect("NWell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
+
+
+# Devices
+
+class Device:
+    """A placed PCell and its terminals in the parent's um.
+
+    strips are the source/drain Metal1 columns from left to right, gates the poly fingers,
+    each a DBox; active is the device's diffusion.
+    """
+
+    def __init__(self, canvas, pcell, trans, kind):
+        self.canvas = canvas
+        self.pcell = pcell
+        self.kind = kind
+        layout = canvas.layout
+        metal = _boxes(pcell, layout.layer(*LAYERS["Metal1"]), trans)
+        poly = _boxes(pcell, layout.layer(*LAYERS["GatPoly"]), trans)
+        active = _boxes(pcell, layout.layer(*LAYERS["Activ"]), trans)
+        self.active = max(active, key=lambda box: box.area())
+        self.bbox = pcell.dbbox().transformed(trans)
+        self.strips = sorted({(b.left, b.bottom, b.right, b.top): b for b in metal}.values(), key=lambda b: b.left)
+        self.gates = sorted({(b.left, b.bottom, b.right, b.top): b for b in poly}.values(), key=lambda b: b.left)
+
+
+def _boxes(cell, layer, trans):
+    found = []
+    shapes = cell.begin_shapes_rec(layer)
+    while not shapes.at_end():
+        found.append(shapes.shape().dbbox().transformed(trans * shapes.dtrans()))
+        shapes.next()
+    return found
+
+
+_pcells = {}
+
+
+def pcell(layout, kind, **params):
+    """One variant of a kit PCell, made once per parameter set."""
+    key = (kind, tuple(sorted(params.items())))
+    if key not in _pcells or _pcells[key][0] is not layout:
+        _pcells[key] = (layout, layout.create_cell(kind, "SG13_dev", params))
+    return _pcells[key][1]
+
+
+def mos(canvas, kind, x, y, w, l, ng=1):
+    """Place an nmos or pmos PCell with its diffusion's lower left corner at (x, y)."""
+    cell = pcell(canvas.layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    trans = canvas.place(cell, x, y)
+    return Device(canvas, cell, trans, kind)
+
+
+def gate_strap(canvas, device, side, height=0.3):
+    """Join the gate fingers with a poly bar beyond the diffusion and contact it.
+
+    side is "top" or "bottom". Returns the Metal1 box over the contacts.
+    """
+    gates = device.gates
+    left = gates[0].left
+    right = gates[-1].right
+    if side == "top":
+        y1 = device.active.top + 0.18
+        y2 = y1 + height
+    else:
+        y2 = device.active.bottom - 0.18
+        y1 = y2 - height
+    canvas.rect("GatPoly", left, y1, right, y2)
+    middle = (left + right) / 2
+    width = max(right - left, 0.3)
+    bx1, by1, bx2, by2 = contacts(canvas, middle - width / 2, y1, middle + width / 2, y2, "GatPoly")
+    return db.DBox(bx1 + CONT_ENCLOSURE - METAL1_CONT_ENCLOSURE, by1 + CONT_ENCLOSURE - METAL1_CONT_ENCLOSURE,
+                   bx2 - CONT_ENCLOSURE + METAL1_CONT_ENCLOSURE, by2 - CONT_ENCLOSURE + METAL1_CONT_ENCLOSURE)
+
+
+def resistor(canvas, x, y, w, l, bends):
+    """Place an rppd PCell; returns the PCell's two Metal1 contact heads, left first."""
+    cell = pcell(canvas.layout, "rppd", w=f"{w:g}u", l=f"{l:g}u", b=str(bends))
+    trans = canvas.place(cell, x, y)
+    heads = sorted(_boxes(cell, canvas.layout.layer(*LAYERS["Metal1"]), trans), key=lambda b: b.left)
+    return heads, cell.dbbox().transformed(trans)
+
+
+def mim(canvas, x, y, w, l):
+    """Place a cmim PCell with its MIM's lower left corner at (x, y); returns MIM, Metal5 and TopMetal1 boxes."""
+    cell = pcell(canvas.layout, "cmim", w=f"{w:g}u", l=f"{l:g}u")
+    trans = canvas.place(cell, x, y)
+    layout = canvas.layout
+    plate = _boxes(cell, layout.layer(*LAYERS["MIM"]), trans)[0]
+    bottom = _boxes(cell, layout.layer(*LAYERS["Metal5"]), trans)[0]
+    top = _boxes(cell, layout.layer(*LAYERS["TopMetal1"]), trans)[0]
+    return plate, bottom, top
+
+
+# Routing helpers
+
+def stub(canvas, layer, x, y_from, y_to, width):
+    """Vertical line on one layer."""
+    return canvas.rect(layer, x - width / 2, min(y_from, y_to), x + width / 2, max(y_from, y_to))
+
+
+def run(canvas, layer, y, x_from, x_to, width):
+    """Horizontal line on one layer."""
+    return canvas.rect(layer, min(x_from, x_to), y - width / 2, max(x_from, x_to), y + width / 2)
+
+
+def via_at(canvas, x, y, bottom, top, size=0.0):
+    """Via stack centred on a point, one cut per level unless size asks for more."""
+    half = size / 2
+    via(canvas, x - half, y - half, x + half, y + half, bottom, top)
