@@ -1,32 +1,32 @@
 # Core leaf cells
 
+import importlib
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from layout import integrator_cint  # noqa: E402
 from layout.primitives import new_layout  # noqa: E402
 
 OUTPUT = "build/layout"
 
-# drawing modules, one per leaf cell
+# Each leaf cell is drawn by layout/NAME.py, whose draw(layout) returns the cell's canvas.
+# The integrator's OTA is added to this list as "integrator_ota" with its module.
 CELLS = [
-    ("integrator_cint", integrator_cint),
+    "integrator_cint",
+    "integrator_reset",
 ]
 
 
 def main():
-    names = sys.argv[1:]
-    for name, module in CELLS:
-        if names and name not in names:
-            continue
+    names = sys.argv[1:] or CELLS
+    for name in names:
+        module = importlib.import_module(f"layout.{name}")
         print(f"drawing {name}", flush=True)
-        layout = new_layout()
-        canvas = module.draw(layout)
+        canvas = module.draw(new_layout())
         path = os.path.join(OUTPUT, f"{name}.gds")
         canvas.write(path)
-        print(f"wrote {path}", flush=True)
+        print(f"wrote {path} with ports {' '.join(canvas.ports)}", flush=True)
 
 
 if __name__ == "__main__":

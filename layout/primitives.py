@@ -324,3 +324,48 @@ def via_at(canvas, x, y, bottom, top, size=0.0):
     """Via stack centred on a point, one cut per level unless size asks for more."""
     half = size / 2
     via(canvas, x - half, y - half, x + half, y + half, bottom, top)
+
+
+class Channel:
+    """Horizontal Metal2 tracks, one per net, that device terminals drop onto with Metal1 and Via1."""
+
+    TRACK = 0.3
+    PITCH = 0.7
+
+    def __init__(self, canvas, y, nets, step=1):
+        self.canvas = canvas
+        self.tracks = {net: y + step * index * self.PITCH for index, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+
+    def drop(self, net, x, y_from, width=0.16):
+        """Metal1 from a terminal at (x, y_from) to the net's track, and a via onto it."""
+        y = self.tracks[net]
+        stub(self.canvas, "Metal1", x, y_from, y, width)
+        via_at(self.canvas, x, y, "Metal1", "Metal2")
+        self.reach[net].append(x)
+
+    def tap(self, net, x, layer="Metal3"):
+        """Via from the net's track up to a vertical line at x."""
+        via_at(self.canvas, x, self.tracks[net], "Metal2", layer)
+        self.reach[net].append(x)
+
+    def draw(self, extra=0.0):
+        for net, xs in self.reach.items():
+            if xs:
+                # keep a lone track above the minimum Metal2 area
+                x1 = min(xs) - 0.145 - extra
+                x2 = max(max(xs) + 0.145 + extra, x1 + 0.6)
+                run(self.canvas, "Metal2", self.tracks[net], x1, x2, self.TRACK)
+
+    def span(self):
+        ys = list(self.tracks.values())
+        return min(ys) - self.TRACK / 2, max(ys) + self.TRACK / 2
+
+
+def link(canvas, x, channels_and_nets, layer="Metal3", width=0.3):
+    """Vertical line joining one net's tracks in several channels."""
+    ys = []
+    for channel, net in channels_and_nets:
+        channel.tap(net, x, layer)
+        ys.append(channel.tracks[net])
+    stub(canvas, layer, x, min(ys) - 0.145, max(ys) + 0.145, width)
