@@ -106,14 +106,6 @@ XMPR cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p p
 XMPXA cmref cmfb_out vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMPXR cmfb_out cmref vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
-* wire-load estimates
-Cw_inp inp vss 20f
-Cw_inn inn vss 20f
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_foldp foldp vss 10f
-Cw_foldn foldn vss 10f
-Cw_vcms vcms vss 5f
 .ends integrator_ota
 
 .subckt integrator_cint inp inn outp outn

@@ -11,10 +11,10 @@ from layout.primitives import new_layout  # noqa: E402
 OUTPUT = "build/layout"
 
 # Each leaf cell is drawn by layout/NAME.py, whose draw(layout) returns the cell's canvas.
-# The integrator's OTA is added to this list as "integrator_ota" with its module.
 CELLS = [
     "integrator_cint",
     "integrator_reset",
+    "integrator_ota",
 ]
 
 

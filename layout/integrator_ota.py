@@ -1,0 +1,286 @@
+# Integrator OTA
+
+from layout.primitives import (Canvas, Channel, gate_strap, mim, mos, run, stub, tap_ring, tap_strip, via,
+                               via_at)
+
+SPACING = 1.0
+WELL_GAP = 3.0
+RING = 0.5
+RING_MARGIN = 1.5
+ROW_GAP = 3.0
+BUS_PITCH = 1.0
+BUS_WIDTH = 0.3
+CAP_GAP = 8.0
+
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vocm", "vcms", "ib", "cmfb_out", "load_gate",
+         "boostn_out", "boostn_gate", "boostp_out", "boostp_gate"]
+
+
+class Unit:
+    """One PCell: its strips' nets from left to right and its gate net."""
+
+    def __init__(self, name, w, l, ng, strips, gate, own_well=None):
+        self.name = name
+        self.w = w
+        self.l = l
+        self.ng = ng
+        self.strips = strips
+        self.gate = gate
+        self.own_well = own_well
+
+
+def unit(name, w, l, ng, even, odd, gate):
+    """Fingers whose strips alternate between two nets, starting with even."""
+    return Unit(name, w, l, ng, [even if index % 2 == 0 else odd for index in range(ng + 1)], gate)
+
+
+def dummy(name, w, l, ng, rail):
+    return unit(name, w, l, ng, rail, rail, rail)
+
+
+def interleave(pattern, a, b):
+    """Units in the order of a pattern of A and B, each side's units taken in turn."""
+    taken = {"A": iter(a), "B": iter(b)}
+    return [next(taken[side]) for side in pattern]
+
+
+# Input pair: 8 units of 2 x 10/1 per side, interdigitated, dummies at the ends
+def input_pair():
+    side_a = [unit(f"XMP1_{index}", 20, 1, 2, "tail", "foldn", "inp") for index in range(8)]
+    side_b = [unit(f"XMP2_{index}", 20, 1, 2, "tail", "foldp", "inn") for index in range(8)]
+    middle = interleave("ABBAABBAABBAABBA", side_a, side_b)
+    return [dummy("XDP1", 20, 1, 2, "vdd")] + middle + [dummy("XDP2", 20, 1, 2, "vdd")]
+
+
+# Folding sinks: 5 units of 5 x 2/2 per side, interdigitated, dummies at the ends
+def sinks():
+    side_a = [unit(f"XMNS1_{index}", 10, 2, 5, "vss", "foldn", "vfg") for index in range(5)]
+    side_b = [unit(f"XMNS2_{index}", 10, 2, 5, "vss", "foldp", "vfg") for index in range(5)]
+    middle = interleave("ABABABABAB", side_a, side_b)
+    return [dummy("XDN1", 10, 2, 5, "vss")] + middle + [dummy("XDN2", 10, 2, 5, "vss")]
+
+
+def nmos_bias():
+    return [
+        unit("XMNF2", 150, 1, 15, "vfref", "vfg", "vfg"),
+        unit("XMNF1", 2, 2, 1, "vfref", "vss", "vfg"),
+        unit("XMNM", 1, 2, 1, "vbpc", "vss", "vfg"),
+        unit("XMNC1", 4, 1, 1, "outn", "foldn", "boostn_gate"),
+        unit("XMNC2", 4, 1, 1, "outp", "foldp", "boostp_gate"),
+        unit("XMBL1", 1, 2, 1, "boostn_out", "vss", "dbn"),
+        unit("XMBD1", 1, 2, 1, "dbn", "vss", "dbn"),
+        unit("XMBL2", 1, 2, 1, "boostp_out", "vss", "dbp"),
+        unit("XMBD2", 1, 2, 1, "dbp", "vss", "dbp"),
+        # CMFB pair in common centroid, each half 0.5/1
+        unit("XMNA_0", 0.5, 1, 1, "cmref", "cmtail", "vcms"),
+        unit("XMNR_0", 0.5, 1, 1, "cmfb_out", "cmtail", "vocm"),
+        unit("XMNR_1", 0.5, 1, 1, "cmfb_out", "cmtail", "vocm"),
+        unit("XMNA_1", 0.5, 1, 1, "cmref", "cmtail", "vcms"),
+    ]
+
+
+def cmfb_tail():
+    return [
+        unit("XMNT1", 20, 2, 10, "cmtail", "cmt1", "vfg"),
+        unit("XMNT2", 20, 2, 10, "cmt1", "cmt2", "vfg"),
+        unit("XMNT3", 20, 2, 10, "cmt2", "cmt3", "vfg"),
+        unit("XMNT4", 20, 2, 10, "cmt3", "vss", "vfg"),
+    ]
+
+
+def pair_tail():
+    return [unit("XMPT", 88, 2, 44, "vdd", "tail", "ib")]
+
+
+def pmos_bias():
+    return [
+        unit("XMPB", 2, 2, 1, "ib", "vdd", "ib"),
+        unit("XMPN", 2, 2, 1, "vfg", "vdd", "ib"),
+        unit("XMPCB", 0.3, 6, 1, "vbpc", "vdd", "vbpc"),
+        unit("XMBT1", 2, 2, 1, "btn", "vdd", "ib"),
+        # boost pairs in common centroid, each half 2/1
+        unit("XMBA1_0", 2, 1, 1, "boostn_out", "btn", "foldn"),
+        unit("XMBR1_0", 2, 1, 1, "dbn", "btn", "vfref"),
+        unit("XMBR1_1", 2, 1, 1, "dbn", "btn", "vfref"),
+        unit("XMBA1_1", 2, 1, 1, "boostn_out", "btn", "foldn"),
+        unit("XMBT2", 2, 2, 1, "btp", "vdd", "ib"),
+        unit("XMBA2_0", 2, 1, 1, "boostp_out", "btp", "foldp"),
+        unit("XMBR2_0", 2, 1, 1, "dbp", "btp", "vfref"),
+        unit("XMBR2_1", 2, 1, 1, "dbp", "btp", "vfref"),
+        unit("XMBA2_1", 2, 1, 1, "boostp_out", "btp", "foldp"),
+        unit("XMPS1", 6, 2, 3, "topn", "vdd", "load_gate"),
+        unit("XMPS2", 6, 2, 3, "topp", "vdd", "load_gate"),
+        unit("XMPC1", 8, 1, 1, "outn", "topn", "vbpc"),
+        unit("XMPC2", 8, 1, 1, "outp", "topp", "vbpc"),
+        unit("XMPA", 1.5, 2, 1, "cmref", "vdd", "cmref"),
+        unit("XMPXA", 0.75, 2, 1, "cmref", "vdd", "cmfb_out"),
+        unit("XMPXR", 0.75, 2, 1, "cmfb_out", "vdd", "cmref"),
+        unit("XMPR", 1.5, 2, 1, "cmfb_out", "vdd", "cmfb_out"),
+    ]
+
+
+def pseudo_resistors():
+    """Back-to-back pairs, each in its own well tied to the pair's middle node."""
+    units = []
+    for side, output in (("p", "outp"), ("n", "outn")):
+        nodes = [output] + [f"pr{side}{index}" for index in range(1, 8)] + ["vcms"]
+        for pair in range(4):
+            left, middle, right = nodes[2 * pair], nodes[2 * pair + 1], nodes[2 * pair + 2]
+            units.append(Unit(f"XMR{side.upper()}{2 * pair + 1}", 8, 0.5, 2, [left, middle, right], middle,
+                              own_well=middle))
+    return units
+
+
+ROWS = [
+    ("sinks", "nmos", sinks),
+    ("nmos_bias", "nmos", nmos_bias),
+    ("cmfb_tail", "nmos", cmfb_tail),
+    ("input_pair", "pmos", input_pair),
+    ("pair_tail", "pmos", pair_tail),
+    ("pmos_bias", "pmos", pmos_bias),
+    ("pseudo_resistors", "pmos", pseudo_resistors),
+]
+
+# A MIM's first net is its top plate
+CAPACITORS = [
+    ("XCBN", 8.16, "boostn_out", "vss"),
+    ("XCBP", 8.16, "boostp_out", "vss"),
+    ("XCSP", 18.26, "outp", "vcms"),
+    ("XCSN", 18.26, "outn", "vcms"),
+]
+
+
+class Row:
+    """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
+
+    def __init__(self, canvas, kind, units, y):
+        self.canvas = canvas
+        self.kind = kind
+        self.units = units
+        self.y = y
+        self.rail = "vss" if kind == "nmos" or any(u.own_well for u in units) else "vdd"
+        self.devices = []
+        self.taps = []
+
+    def place(self):
+        x = 0.0
+        for item in self.units:
+            if item.own_well:
+                # well tie first, its well merged with the device's
+                tap_strip(self.canvas, x, self.y, x + 0.5, self.y + item.w / item.ng, "n")
+                self.taps.append((x + 0.25, item.own_well))
+                x += 1.0
+            device = mos(self.canvas, self.kind, x, self.y, item.w, item.l, item.ng)
+            self.devices.append((item, device))
+            x = device.active.right + (WELL_GAP if item.own_well else SPACING)
+        self.left = min(d.active.left for _, d in self.devices) - (1.0 if self.taps else 0.0)
+        self.right = max(d.active.right for _, d in self.devices)
+        self.top = max(d.active.top for _, d in self.devices)
+
+    def wire(self):
+        sd_nets = [self.rail]
+        gate_nets = []
+        for item, _ in self.devices:
+            for net in item.strips:
+                if net not in sd_nets:
+                    sd_nets.append(net)
+            if not item.own_well and item.gate not in gate_nets:
+                gate_nets.append(item.gate)
+        self.sd = Channel(self.canvas, self.y - 1.0, sd_nets, step=-1)
+        self.gate = Channel(self.canvas, self.top + 1.2, gate_nets)
+
+        for item, device in self.devices:
+            for strip, net in zip(device.strips, item.strips):
+                self.sd.drop(net, strip.center().x, strip.bottom)
+            pad = gate_strap(self.canvas, device, "top")
+            if item.own_well:
+                # gate to the middle strip, which is also the well's node
+                middle = device.strips[1]
+                stub(self.canvas, "Metal1", middle.center().x, middle.top, pad.bottom + 0.05, 0.16)
+            else:
+                self.gate.drop(item.gate, pad.center().x, pad.top)
+        for x, net in self.taps:
+            self.sd.drop(net, x, self.y)
+
+        # guard ring around devices and channels
+        low = self.sd.span()[0] if self.sd.tracks else self.y
+        high = self.gate.span()[1] if gate_nets else self.top + 1.0
+        self.ring = (self.left - RING_MARGIN - RING, low - 1.0 - RING, self.right + RING_MARGIN + RING,
+                     high + 1.0 + RING)
+        x1, y1, x2, y2 = self.ring
+        tap_ring(self.canvas, x1, y1, x2, y2, "n" if self.rail == "vdd" else "p", RING)
+        via_at(self.canvas, x1 + RING / 2, self.sd.tracks[self.rail], "Metal1", "Metal2")
+        self.sd.reach[self.rail].append(x1 + RING / 2)
+
+    def channels(self):
+        return [self.sd, self.gate]
+
+
+def draw(layout):
+    canvas = Canvas(layout, "integrator_ota")
+
+    # rows from the bottom, each placed once the one below is wired
+    rows = []
+    y = 0.0
+    for _, kind, build in ROWS:
+        units = build()
+        row = Row(canvas, kind, units, 0.0)
+        # channel depth below the devices sets the row's height
+        sd_count = len({net for item in units for net in item.strips} | {row.rail})
+        row.y = y + RING + 1.0 + 1.0 + 0.7 * (sd_count - 1) + 0.15
+        row.place()
+        row.wire()
+        rows.append(row)
+        y = row.ring[3] + ROW_GAP
+
+    # vertical bus on Metal3 right of the rings, one line per shared net or port
+    appearances = {}
+    for row in rows:
+        for channel in row.channels():
+            for net, xs in channel.reach.items():
+                if xs:
+                    appearances.setdefault(net, []).append(channel)
+    bus_nets = [net for net in PORTS if net in appearances]
+    bus_nets += [net for net, found in appearances.items() if len(found) > 1 and net not in bus_nets]
+    bus_left = max(row.ring[2] for row in rows) + 2.0
+    bus_x = {net: bus_left + index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    bus_ys = {net: [] for net in bus_nets}
+    for net in bus_nets:
+        for channel in appearances[net]:
+            channel.tap(net, bus_x[net])
+            bus_ys[net].append(channel.tracks[net])
+
+    # capacitors right of the bus, top plate out to the left on TopMetal1
+    cap_left = bus_left + len(bus_nets) * BUS_PITCH + 8.0
+    cap_y = rows[0].ring[1] + 4.0
+    for name, size, top_net, bottom_net in CAPACITORS:
+        _, bottom, top = mim(canvas, cap_left, cap_y, size, size)
+        middle = (top.bottom + top.top) / 2
+        canvas.rect("TopMetal1", bottom.left - 5.0, middle - 1.0, top.left + 1.0, middle + 1.0)
+        via(canvas, bottom.left - 5.0, middle - 1.0, bottom.left - 3.0, middle + 1.0, "Metal4", "TopMetal1")
+        run(canvas, "Metal4", middle, bus_x[top_net], bottom.left - 4.0, 0.6)
+        via_at(canvas, bus_x[top_net], middle, "Metal3", "Metal4")
+        bus_ys[top_net].append(middle)
+
+        # bottom plate down on Metal5, then out to the left on Metal4
+        low = bottom.bottom - 3.0
+        stub(canvas, "Metal5", (bottom.left + bottom.right) / 2, bottom.bottom + 1.0, low - 1.0, 2.0)
+        centre = (bottom.left + bottom.right) / 2
+        via(canvas, centre - 1.0, low - 1.0, centre + 1.0, low + 1.0, "Metal4", "Metal5")
+        run(canvas, "Metal4", low, bus_x[bottom_net], centre, 0.6)
+        via_at(canvas, bus_x[bottom_net], low, "Metal3", "Metal4")
+        bus_ys[bottom_net].append(low)
+        cap_y = top.top + CAP_GAP
+
+    # draw the tracks and the bus lines
+    for row in rows:
+        for channel in row.channels():
+            channel.draw()
+    for net in bus_nets:
+        ys = bus_ys[net]
+        stub(canvas, "Metal3", bus_x[net], min(ys) - 0.3, max(ys) + 0.3, BUS_WIDTH)
+
+    # ports on the bus lines
+    for net in PORTS:
+        canvas.label("Metal3", bus_x[net], max(bus_ys[net]), net, 0.28)
+    return canvas
