@@ -8,7 +8,7 @@ WELL_GAP = 3.0
 RING = 0.5
 RING_MARGIN = 1.5
 ROW_GAP = 3.0
-BUS_PITCH = 1.0
+BUS_PITCH = 1.5
 BUS_WIDTH = 0.3
 CAP_GAP = 8.0
 
@@ -131,14 +131,16 @@ def pseudo_resistors():
     return units
 
 
+# Source and drain tracks named here come first, in this order, so that a quiet
+# track runs between the two fold nodes.
 ROWS = [
-    ("sinks", "nmos", sinks),
-    ("nmos_bias", "nmos", nmos_bias),
-    ("cmfb_tail", "nmos", cmfb_tail),
-    ("input_pair", "pmos", input_pair),
-    ("pair_tail", "pmos", pair_tail),
-    ("pmos_bias", "pmos", pmos_bias),
-    ("pseudo_resistors", "pmos", pseudo_resistors),
+    ("sinks", "nmos", sinks, ["foldn", "vss", "foldp"]),
+    ("nmos_bias", "nmos", nmos_bias, []),
+    ("cmfb_tail", "nmos", cmfb_tail, []),
+    ("input_pair", "pmos", input_pair, ["foldn", "tail", "foldp"]),
+    ("pair_tail", "pmos", pair_tail, []),
+    ("pmos_bias", "pmos", pmos_bias, []),
+    ("pseudo_resistors", "pmos", pseudo_resistors, []),
 ]
 
 # A MIM's first net is its top plate
@@ -153,8 +155,9 @@ CAPACITORS = [
 class Row:
     """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
 
-    def __init__(self, canvas, kind, units, y):
+    def __init__(self, canvas, kind, units, y, order):
         self.canvas = canvas
+        self.order = order
         self.kind = kind
         self.units = units
         self.y = y
@@ -178,7 +181,7 @@ class Row:
         self.top = max(d.active.top for _, d in self.devices)
 
     def wire(self):
-        sd_nets = [self.rail]
+        sd_nets = list(self.order) + ([self.rail] if self.rail not in self.order else [])
         gate_nets = []
         for item, _ in self.devices:
             for net in item.strips:
@@ -222,9 +225,9 @@ def draw(layout):
     # rows from the bottom, each placed once the one below is wired
     rows = []
     y = 0.0
-    for _, kind, build in ROWS:
+    for _, kind, build, order in ROWS:
         units = build()
-        row = Row(canvas, kind, units, 0.0)
+        row = Row(canvas, kind, units, 0.0, order)
         # channel depth below the devices sets the row's height
         sd_count = len({net for item in units for net in item.strips} | {row.rail})
         row.y = y + RING + 1.0 + 1.0 + 0.7 * (sd_count - 1) + 0.15
