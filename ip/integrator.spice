@@ -47,9 +47,9 @@ XMBA2 boostp_out foldp btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=
 XMBR2 dbp vfref btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBL2 boostp_out dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBD2 dbp dbp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Dominant pole of each boost loop. About 100 fF puts the boost crossover
-* near 1 to 1.5 MHz, far above the integrator's 10 kHz and well under the
-* fold-node pole near 8 MHz.
+* Dominant pole of each boost loop. About 100 fF puts the boost crossover at
+* 0.4 to 1.5 MHz, far above the integrator's 10 kHz and under the fold-node
+* pole near 8 MHz.
 XCBN boostn_out vss cap_cmim w=8.16u l=8.16u
 XCBP boostp_out vss cap_cmim w=8.16u l=8.16u
 
@@ -90,11 +90,12 @@ XMRN8 vcms prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.6
 
 * cmfb amplifier, drives the loads through load_gate
 * Tail as four 20/2 segments, 2.5 times XMNF1. A single 2 um device ran 10 to
-* 37 % above its ratio from DIBL, because XMNF1 sits at only 0.1 to 0.14 V.
-XMNT1 cmtail vfg cmt1 vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
-XMNT2 cmt1 vfg cmt2 vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
-XMNT3 cmt2 vfg cmt3 vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
-XMNT4 cmt3 vfg vss vss sg13_lv_nmos w=20u l=2u ng=10 as=3.74p ad=3.4p ps=27.48u pd=23.4u
+* 37 % above its ratio from DIBL, because its drain sits far above XMNF1's
+* 0.1 to 0.14 V.
+XMNT1 cmtail vfg cmt1 vss sg13_lv_nmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u
+XMNT2 cmt1 vfg cmt2 vss sg13_lv_nmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u
+XMNT3 cmt2 vfg cmt3 vss sg13_lv_nmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u
+XMNT4 cmt3 vfg vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u
 * 1/1 pair, the CMFB gain needs no more
 XMNA cmref vcms cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR cmfb_out vocm cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -102,7 +103,7 @@ XMNR cmfb_out vocm cmtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2
 XMPA cmref cmref vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPR cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * Cross-coupled half-size loads cut the pair imbalance that the output
-* common mode needs to a third, to about 2 mV at every corner.
+* common mode needs to a third, so it stays within 2.5 mV of vocm.
 XMPXA cmref cmfb_out vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMPXR cmfb_out cmref vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
