@@ -58,6 +58,10 @@ let qpulse_neg_fc = (-q5 - ineg_sum * 31.25u) * 1e15
 let qpulse1_pos_fc = (q1p - ipos_sum * 6.25u) * 1e15
 let qpulse1_neg_fc = (-q1n - ineg_sum * 6.25u) * 1e15
 
+* charge error of the +7 and -5 cycles in % of the 10 pC full scale, as magnitudes
+let error_pos_pct = abs(q7 - 7 * 1.25p) / 10p * 100
+let error_neg_pct = abs(q5 + 5 * 1.25p) / 10p * 100
+
 echo "unit_n_na = $&unit_n_na"
 echo "unit_p_na = $&unit_p_na"
 echo "gain_err_pct = $&gain_err_pct"
@@ -65,5 +69,7 @@ echo "qpulse_pos_fc = $&qpulse_pos_fc"
 echo "qpulse_neg_fc = $&qpulse_neg_fc"
 echo "qpulse1_pos_fc = $&qpulse1_pos_fc"
 echo "qpulse1_neg_fc = $&qpulse1_neg_fc"
+echo "error_pct = $&error_pos_pct"
+echo "error_pct = $&error_neg_pct"
 .endc
 .end

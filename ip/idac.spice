@@ -92,18 +92,4 @@ XAS6 steer_shunt neg as_p1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.2
 XAS7 as_p2 steer_pos vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XAS8 steer_shunt steer_neg as_p2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* Wire-load estimates
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_shunt shunt vss 20f
-Cw_nsw nsw vss 10f
-Cw_psw psw vss 10f
-Cw_nref_x nref_x vss 30f
-Cw_pref_x pref_x vss 30f
-Cw_iref_n iref_n vss 20f
-Cw_iref_p iref_p vss 20f
-Cw_steer_pos steer_pos vss 5f
-Cw_steer_neg steer_neg vss 5f
-Cw_steer_shunt steer_shunt vss 5f
-
 .ends idac

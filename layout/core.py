@@ -15,6 +15,7 @@ OUTPUT = "build/layout"
 CELLS = [
     "integrator_cint",
     "integrator_reset",
+    "idac",
 ]
 
 

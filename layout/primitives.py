@@ -129,12 +129,12 @@ def _cut_array(canvas, cut, x1, y1, x2, y2, size, space):
     pitch = size + space
     columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    start_x = (x1 + x2) / 2 - (columns * pitch - space) / 2
-    start_y = (y1 + y2) / 2 - (rows * pitch - space) / 2
+    start_x = _snap((x1 + x2) / 2 - (columns * pitch - space) / 2)
+    start_y = _snap((y1 + y2) / 2 - (rows * pitch - space) / 2)
     for i in range(columns):
         for j in range(rows):
-            x = _snap(start_x + i * pitch)
-            y = _snap(start_y + j * pitch)
+            x = round(start_x + i * pitch, 3)
+            y = round(start_y + j * pitch, 3)
             canvas.rect(cut, x, y, x + size, y + size)
 
 
@@ -158,6 +158,9 @@ def via(canvas, x1, y1, x2, y2, bottom, top):
         bx1, by1, bx2, by2 = _grow_to(x1, y1, x2, y2, size + 2 * margin)
         canvas.rect(metal, bx1, by1, bx2, by2)
         canvas.rect(METALS[index + 1], bx1, by1, bx2, by2)
+        # a metal that only carries the stack gets at least its minimum area
+        if index + 1 < last:
+            canvas.rect(METALS[index + 1], *_grow_to(bx1, by1, bx2, by2, 0.4))
         _cut_array(canvas, cut, bx1 + margin, by1 + margin, bx2 - margin, by2 - margin, size, space)
 
 
@@ -327,26 +330,45 @@ def via_at(canvas, x, y, bottom, top, size=0.0):
 
 
 class Channel:
-    """Horizontal Metal2 tracks, one per net, that device terminals drop onto with Metal1 and Via1."""
+    """Horizontal Metal2 tracks that device terminals drop onto.
+
+    nets lists the tracks from the first one outward (step 1 upward, -1 downward); an entry that is
+    a list puts several nets on one track, for nets whose spans do not overlap.
+    """
 
     TRACK = 0.3
     PITCH = 0.7
 
     def __init__(self, canvas, y, nets, step=1):
         self.canvas = canvas
-        self.tracks = {net: y + step * index * self.PITCH for index, net in enumerate(nets)}
-        self.reach = {net: [] for net in nets}
+        self.tracks = {}
+        for index, entry in enumerate(nets):
+            for net in ([entry] if isinstance(entry, str) else entry):
+                self.tracks[net] = y + step * index * self.PITCH
+        self.reach = {net: [] for net in self.tracks}
 
-    def drop(self, net, x, y_from, width=0.16):
-        """Metal1 from a terminal at (x, y_from) to the net's track, and a via onto it."""
+    def drop(self, net, x, y_from, width=0.16, layer="Metal1"):
+        """Line from a Metal1 terminal at (x, y_from) to the net's track, and a via onto it.
+
+        On Metal3 the line crosses Metal1 rings and other tracks without touching them.
+        """
         y = self.tracks[net]
-        stub(self.canvas, "Metal1", x, y_from, y, width)
-        via_at(self.canvas, x, y, "Metal1", "Metal2")
+        if layer == "Metal1":
+            stub(self.canvas, "Metal1", x, y_from, y, width)
+            via_at(self.canvas, x, y, "Metal1", "Metal2")
+        else:
+            via_at(self.canvas, x, y_from, "Metal1", layer)
+            stub(self.canvas, layer, x, y_from, y, 0.3)
+            via_at(self.canvas, x, y, "Metal2", layer)
         self.reach[net].append(x)
 
     def tap(self, net, x, layer="Metal3"):
         """Via from the net's track up to a vertical line at x."""
         via_at(self.canvas, x, self.tracks[net], "Metal2", layer)
+        self.reach[net].append(x)
+
+    def extend(self, net, x):
+        """Carry the net's track on to x."""
         self.reach[net].append(x)
 
     def draw(self, extra=0.0):
@@ -369,3 +391,90 @@ def link(canvas, x, channels_and_nets, layer="Metal3", width=0.3):
         channel.tap(net, x, layer)
         ys.append(channel.tracks[net])
     stub(canvas, layer, x, min(ys) - 0.145, max(ys) + 0.145, width)
+
+
+class Rows:
+    """Two rows of small devices with their ties: nmos below with gates up, pmos above with gates down.
+
+    Each device is (name, w, l, (first strip net, second strip net), gate net). Source or drain
+    nets "vss" and "vdd" go straight to the substrate tie below or the well tie above. The nmos
+    terminals drop into the channel under the nmos row, the gates into the channel between the
+    rows and the pmos terminals into the channel over the pmos row. Nets found in more than one
+    channel are joined by Metal3 lines right of the rows.
+    """
+
+    SPACING = 1.2
+
+    def __init__(self, canvas, x, y, nmos_devices, pmos_devices, lower_nets, gate_nets, upper_nets):
+        self.canvas = canvas
+        self.devices = {}
+        nmos_row = self._row("nmos", x, y, nmos_devices)
+        nmos_top = max(device.active.top for device in nmos_row)
+        self.lower = Channel(canvas, y - 0.9, lower_nets, step=-1)
+        self.gates = Channel(canvas, nmos_top + 1.1, gate_nets)
+        pmos_y = self.gates.span()[1] + 1.1
+        # pmos gates drop past the nmos gates' tracks, so keep their columns apart
+        nmos_gates = [device.gates[0].center().x for device in nmos_row]
+        pmos_row = self._row("pmos", x, pmos_y, pmos_devices, nmos_gates)
+        pmos_top = max(device.active.top for device in pmos_row)
+        self.upper = Channel(canvas, pmos_top + 0.9, upper_nets)
+
+        # terminals
+        self.tie_bottom = self.lower.span()[0] - 1.0
+        self.tie_top = self.upper.span()[1] + 1.0
+        for device, (name, w, l, nets, gate) in zip(nmos_row, nmos_devices):
+            for strip, net in zip(device.strips, nets):
+                if net == "vss":
+                    stub(canvas, "Metal1", strip.center().x, strip.bottom, self.tie_bottom, 0.16)
+                else:
+                    self.lower.drop(net, strip.center().x, strip.bottom)
+            pad = gate_strap(canvas, device, "top")
+            self.gates.drop(gate, pad.center().x, pad.top)
+        for device, (name, w, l, nets, gate) in zip(pmos_row, pmos_devices):
+            for strip, net in zip(device.strips, nets):
+                if net == "vdd":
+                    stub(canvas, "Metal1", strip.center().x, strip.top, self.tie_top, 0.16)
+                else:
+                    self.upper.drop(net, strip.center().x, strip.top)
+            pad = gate_strap(canvas, device, "bottom")
+            self.gates.drop(gate, pad.center().x, pad.bottom)
+
+        # join channels right of the rows
+        right = max(device.active.right for device in nmos_row + pmos_row)
+        self.left = x - 1.5
+        self.right = right + 1.5
+        link_x = self.right + 1.0
+        linked = set()
+        for net in list(self.lower.tracks) + list(self.gates.tracks) + list(self.upper.tracks):
+            channels = [channel for channel in (self.lower, self.gates, self.upper) if net in channel.tracks]
+            if len(channels) > 1 and net not in linked:
+                link(canvas, link_x, [(channel, net) for channel in channels])
+                linked.add(net)
+                link_x += 0.8
+        self.outer_right = link_x
+
+        # ties
+        tap_strip(canvas, self.left, self.tie_bottom - 0.5, self.right, self.tie_bottom, "p")
+        tap_strip(canvas, self.left, self.tie_bottom, self.left + 0.5, nmos_top + 0.2, "p")
+        tap_strip(canvas, self.right - 0.5, self.tie_bottom, self.right, nmos_top + 0.2, "p")
+        tap_strip(canvas, self.left, self.tie_top, self.right, self.tie_top + 0.5, "n")
+        tap_strip(canvas, self.left, pmos_y - 0.5, self.left + 0.5, self.tie_top, "n")
+        tap_strip(canvas, self.right - 0.5, pmos_y - 0.5, self.right, self.tie_top, "n")
+        canvas.rect("NWell", self.left - 0.31, pmos_y - 0.81, self.right + 0.31, self.tie_top + 0.81)
+
+    def _row(self, kind, x, y, devices, avoid=()):
+        """Place a row left to right, keeping each gate clear of the x positions in avoid."""
+        placed = []
+        for name, w, l, nets, gate in devices:
+            # the gate's centre sits 0.34 um plus half its length from the diffusion's left edge
+            while any(abs(x + 0.34 + l / 2 - other) < 0.7 for other in avoid):
+                x += 0.1
+            device = mos(self.canvas, kind, x, y, w, l)
+            self.devices[name] = device
+            placed.append(device)
+            x = device.active.right + self.SPACING
+        return placed
+
+    def draw(self):
+        for channel in (self.lower, self.gates, self.upper):
+            channel.draw()
