@@ -5,7 +5,7 @@ LOGIC := build/logic/camdelta_logic
 CONFIG := signoff/camdelta.toml
 TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 
-.PHONY: all logic conversion check test lint signoff ideal-loop layout clean
+.PHONY: all logic conversion check test lint signoff ideal-loop layout layout-png clean
 
 all: conversion
 
@@ -39,6 +39,10 @@ PYTHON_EXE ?= python3
 
 layout:
 	$(PYTHON_EXE) layout/core.py
+
+# Write a picture of each drawn cell into doc/layout
+layout-png: layout
+	$(PYTHON_EXE) layout/snapshot.py
 
 clean:
 	rm -rf build

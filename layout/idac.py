@@ -1,7 +1,7 @@
 # Current DAC
 
-from layout.primitives import (Canvas, Channel, Rows, gate_strap, link, mos, resistor, run, stub, tap_ring, tap_strip,
-                               via_at)
+from layout.primitives import (Canvas, Channel, Rows, gate_strap, link, mos, outline, resistor, run, stub, tap_ring,
+                               tap_strip, via_at)
 
 # steering switches and make-before-break gates, (name, w, l, (drain, source), gate)
 LOGIC_NMOS = [
@@ -44,24 +44,6 @@ GATE_NETS = ["pos", "neg", "pos_b", "neg_b", "steer_pos", "steer_neg", "steer_sh
 UPPER_NETS = ["pos_b", "neg_b", "steer_pos", "ap_p", "steer_neg", "an_p", "as_p1", "steer_shunt", "as_p2"]
 
 
-def logic(canvas, x, y):
-    rows = Rows(canvas, x, y, LOGIC_NMOS, LOGIC_PMOS, LOWER_NETS, GATE_NETS, UPPER_NETS)
-    return rows
-
-
-def draw_logic(layout):
-    canvas = Canvas(layout, "idac_logic")
-    rows = logic(canvas, 0.0, 0.0)
-    rows.draw()
-    canvas.label("Metal1", rows.left + 0.25, rows.tie_bottom - 0.25, "vss", 0.3)
-    canvas.label("Metal1", rows.left + 0.25, rows.tie_top + 0.25, "vdd", 0.3)
-    for net in ("outp", "outn", "shunt", "nsw", "psw"):
-        canvas.label("Metal2", min(rows.lower.reach[net]), rows.lower.tracks[net], net, 0.28)
-    for net in ("pos", "neg"):
-        canvas.label("Metal2", min(rows.gates.reach[net]), rows.gates.tracks[net], net, 0.28)
-    return canvas
-
-
 # N mirror: reference stack A (XMN0) and unit stack B (XMN1), segment by segment
 SEGMENT_GAP = 1.6
 TOP_ROW = ["A1", "B1", "A2", "B2", "A3", "B3", "A4", "B4"]
@@ -88,31 +70,33 @@ def _stack_tracks(nodes):
 
 def n_mirror(canvas, x, y):
     """Both N stacks and their cascodes inside a substrate guard ring; (x, y) is the ring's lower left."""
-    pitch = 21.06 + SEGMENT_GAP
+    segment, _ = outline(canvas.layout, "nmos", w=19, l=10, ng=2)
+    cascode, _ = outline(canvas.layout, "nmos", w=4, l=5, ng=1)
+    pitch = segment.width() + SEGMENT_GAP
     ring = 0.6
 
-    # bottom row, gates up
+    # place the bottom row, gates up
     bottom_channel_y = y + ring + 1.0 + 3 * Channel.PITCH
     bottom_row_y = bottom_channel_y + 0.9
-    cascode_width = 5.82
+    cascode_width = cascode.width()
     segments_x = x + ring + 1.5 + 2 * (cascode_width + SEGMENT_GAP) + 1.0
     segments = {}
     for index, name in enumerate(BOTTOM_ROW):
         segments[name] = mos(canvas, "nmos", segments_x + index * pitch, bottom_row_y, 19, 10, 2)
-    gate_channel = Channel(canvas, bottom_row_y + 9.5 + 1.1, ["nref_x", "iref_n"])
+    gate_channel = Channel(canvas, bottom_row_y + segment.height() + 1.1, ["nref_x", "iref_n"])
 
-    # top row, gates down, with the cascodes left of it
+    # place the top row, gates down, with the cascodes left of it
     top_row_y = gate_channel.span()[1] + 1.1
     for index, name in enumerate(TOP_ROW):
         segments[name] = mos(canvas, "nmos", segments_x + index * pitch, top_row_y, 19, 10, 2)
     cascode_unit = mos(canvas, "nmos", x + ring + 1.5, top_row_y, 4, 5)
     cascode_ref = mos(canvas, "nmos", x + ring + 1.5 + cascode_width + SEGMENT_GAP, top_row_y, 4, 5)
 
-    top_channel = Channel(canvas, top_row_y + 9.5 + 0.9, _stack_tracks(range(0, 5)) + ["nsw", "iref_n"])
+    top_channel = Channel(canvas, top_row_y + segment.height() + 0.9, _stack_tracks(range(0, 5)) + ["nsw", "iref_n"])
     bottom_channel = Channel(canvas, bottom_channel_y, _stack_tracks(range(4, 8)), step=-1)
     ring_bottom = y + ring
 
-    # stack segments: the outer strips take node k-1, the middle strip node k
+    # wire the segments, outer strips to node k-1 and the middle strip to node k
     for name, device in segments.items():
         stack, k = name[0], int(name[1])
         upper = name in TOP_ROW
@@ -128,7 +112,7 @@ def n_mirror(canvas, x, y):
         pad = gate_strap(canvas, device, "bottom" if upper else "top")
         gate_channel.drop("nref_x", pad.center().x, pad.bottom if upper else pad.top)
 
-    # cascodes
+    # wire the cascodes
     for device, (drain, source) in ((cascode_ref, ("iref_n", "nref_x")), (cascode_unit, ("nsw", "nunit_x"))):
         top_channel.drop(drain, device.strips[0].center().x, device.strips[0].top)
         top_channel.drop(source, device.strips[1].center().x, device.strips[1].top)
@@ -144,23 +128,11 @@ def n_mirror(canvas, x, y):
     for channel in (gate_channel, bottom_channel):
         channel.draw()
 
-    # guard ring
+    # close the guard ring
     ring_top = top_channel.span()[1] + 1.0
     outer = (x, y, right + 3.0, ring_top + ring)
     tap_ring(canvas, *outer, "p", ring)
     return {"box": outer, "top": top_channel, "gates": gate_channel}
-
-
-def draw_n(layout):
-    canvas = Canvas(layout, "idac_n")
-    block = n_mirror(canvas, 0.0, 0.0)
-    block["top"].draw()
-    x1, y1, x2, y2 = block["box"]
-    canvas.label("Metal1", x1 + 0.3, y1 + 0.3, "vss", 0.3)
-    top = block["top"]
-    canvas.label("Metal2", min(top.reach["iref_n"]), top.tracks["iref_n"], "iref_n", 0.28)
-    canvas.label("Metal2", min(top.reach["nsw"]), top.tracks["nsw"], "nsw", 0.28)
-    return canvas
 
 
 # P mirror: reference parts A (XMP0) and unit parts B (XMP1), each device five two-finger parts
@@ -189,13 +161,14 @@ def _cascode(canvas, x, y, drain, source, channel):
 def p_mirror(canvas, x, y):
     """P pair with its degeneration and cascodes; (x, y) is the lower left of the left cascode's ring."""
     ring = 0.6
-    pitch = 21.06 + 2.4
-    cascode_width = 2 * 0.6 + 2 * 1.0 + 13.8
-    main_x = x + cascode_width + 2.8
+    part, _ = outline(canvas.layout, "pmos", w=18, l=10, ng=2)
+    cascode, _ = outline(canvas.layout, "pmos", w=100, l=1, ng=10)
+    pitch = part.width() + 2.4
+    main_x = x + 2 * (ring + 1.0) + cascode.width() + 2.8
     row_y = y + ring + 1.4
-    top_channel = Channel(canvas, row_y + 9.0 + 0.9, P_TRACKS)
+    top_channel = Channel(canvas, row_y + part.height() + 0.9, P_TRACKS)
 
-    # interleaved parts, well ties between them
+    # place the interleaved parts with well ties between them
     gate_xs = []
     for index, side in enumerate(P_ORDER):
         part_x = main_x + ring + 1.5 + index * pitch
@@ -209,47 +182,37 @@ def p_mirror(canvas, x, y):
         gate_xs.append(gate_x)
         if index:
             tie_x = part_x - 1.2
-            tap_strip(canvas, tie_x - 0.25, row_y, tie_x + 0.25, row_y + 9.0, "n")
-            top_channel.drop("vdd", tie_x, row_y + 9.0)
-    main_right = part_x + 21.06 + 1.5 + ring
+            tap_strip(canvas, tie_x - 0.25, row_y, tie_x + 0.25, row_y + part.height(), "n")
+            top_channel.drop("vdd", tie_x, row_y + part.height())
+    main_right = part_x + part.width() + 1.5 + ring
     main_top = top_channel.span()[1] + 1.0 + ring
     tap_ring(canvas, main_x, y, main_right, main_top, "n", ring)
     top_channel.drop("vdd", main_x + ring + 0.5, main_top - ring)
 
-    # cascodes, each in its own well
+    # place the cascodes, each in its own well
     left = _cascode(canvas, x, y - 1.0, "iref_p", "pref_x", top_channel)
     right = _cascode(canvas, main_right + 2.8, y - 1.0, "psw", "punit_x", top_channel)
 
-    # degeneration halves over the pair, heads down, clear of the gate lines
+    # place the degeneration halves over the pair, heads down and clear of the gate lines
     resistor_y = main_top + 3.0
-    width = 6.8
-    start = (main_x + main_right) / 2 - 2 * (width + 2.0)
-    heads = []
-    while True:
-        heads = [start + index * (width + 2.0) + offset for index in range(4) for offset in (0.25, 6.55)]
-        if all(abs(head - gate) > 1.0 for head in heads for gate in gate_xs):
+    body, heads = outline(canvas.layout, "rppd", w=0.5, l=48, b=9)
+    step = body.width() + 2.0
+    offsets = [index * step + head.center().x for index in range(4) for head in heads]
+    start = (main_x + main_right) / 2 - 2 * step
+    for attempt in range(100):
+        if all(abs(start + offset - gate) > 1.0 for offset in offsets for gate in gate_xs):
             break
         start += 0.5
+    else:
+        raise RuntimeError("no place for the degeneration resistors clear of the gate lines")
     for index, (name, first, second) in enumerate(RESISTORS):
-        boxes, body = resistor(canvas, start + index * (width + 2.0), resistor_y + 0.8, 0.5, 48, 9)
+        boxes, body = resistor(canvas, start + index * step, resistor_y + 0.8, 0.5, 48, 9)
         for box, net in zip(boxes, (first, second)):
             top_channel.drop(net, box.center().x, box.center().y, layer="Metal3")
     guard = (start - 1.8, resistor_y - 1.0, body.right + 1.6, body.top + 1.6)
     tap_ring(canvas, *guard, "p", ring)
 
-    return {"box": (x, y - 1.0, right[2], guard[3]), "top": top_channel, "guard": guard, "main": (main_x, y, main_right, main_top)}
-
-
-def draw_p(layout):
-    canvas = Canvas(layout, "idac_p")
-    block = p_mirror(canvas, 0.0, 0.0)
-    top = block["top"]
-    top.draw()
-    for net in ("iref_p", "psw", "vdd"):
-        canvas.label("Metal2", min(top.reach[net]), top.tracks[net], net, 0.28)
-    x1, y1, x2, y2 = block["guard"]
-    canvas.label("Metal1", x1 + 0.3, y1 + 0.3, "vss", 0.3)
-    return canvas
+    return {"box": (x, y - 1.0, right[2], guard[3]), "top": top_channel, "guard": guard}
 
 
 # supply and switch lines, Metal4 risers left of the blocks
@@ -271,22 +234,22 @@ def draw(layout):
         via_at(canvas, RISERS[net], y, "Metal2", "Metal4")
         reach[net].append(y)
 
-    # steering logic at the bottom
-    rows = logic(canvas, 1.5, 12.0)
+    # place the steering logic at the bottom
+    rows = Rows(canvas, 1.5, 12.0, LOGIC_NMOS, LOGIC_PMOS, LOWER_NETS, GATE_NETS, UPPER_NETS)
     to_riser("nsw", rows.lower)
     to_riser("psw", rows.lower)
     ring_to_riser("vss", rows.left + 0.25, rows.tie_bottom - 0.25)
     ring_to_riser("vdd", rows.left + 0.25, rows.tie_top + 0.25)
     rows.draw()
 
-    # N mirror above it
+    # place the N mirror above it
     n_block = n_mirror(canvas, 0.0, rows.tie_top + 3.0)
     to_riser("nsw", n_block["top"])
     x1, y1, x2, y2 = n_block["box"]
     ring_to_riser("vss", x1 + 0.3, y1 + 0.3)
     n_block["top"].draw()
 
-    # P mirror on top
+    # place the P mirror on top
     p_block = p_mirror(canvas, 0.0, y2 + 3.5)
     to_riser("psw", p_block["top"])
     to_riser("vdd", p_block["top"])
@@ -294,10 +257,11 @@ def draw(layout):
     ring_to_riser("vss", guard[0] + 0.3, guard[1] + 0.3)
     p_block["top"].draw()
 
+    # run the risers
     for net, ys in reach.items():
         stub(canvas, "Metal4", RISERS[net], min(ys) - 0.3, max(ys) + 0.3, 0.6)
 
-    # ports
+    # label the ports
     canvas.label("Metal4", RISERS["vdd"], max(reach["vdd"]), "vdd", 0.5)
     canvas.label("Metal4", RISERS["vss"], max(reach["vss"]), "vss", 0.5)
     for net in ("outp", "outn", "shunt"):

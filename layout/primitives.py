@@ -292,6 +292,17 @@ def gate_strap(canvas, device, side, height=0.3):
                    bx2 - CONT_ENCLOSURE + METAL1_CONT_ENCLOSURE, by2 - CONT_ENCLOSURE + METAL1_CONT_ENCLOSURE)
 
 
+def outline(layout, kind, **params):
+    """Diffusion (or, for rppd, body) box and Metal1 boxes of a PCell placed at the origin."""
+    cell = pcell(layout, kind, **{key: value if isinstance(value, str) else f"{value:g}u" if key in ("w", "l")
+                                  else str(value) for key, value in params.items()})
+    identity = db.DCplxTrans()
+    active = _boxes(cell, layout.layer(*LAYERS["Activ"]), identity)
+    body = max(active, key=lambda box: box.area()) if active else cell.dbbox()
+    metal = sorted(_boxes(cell, layout.layer(*LAYERS["Metal1"]), identity), key=lambda box: box.left)
+    return body, metal
+
+
 def resistor(canvas, x, y, w, l, bends):
     """Place an rppd PCell; returns the PCell's two Metal1 contact heads, left first."""
     cell = pcell(canvas.layout, "rppd", w=f"{w:g}u", l=f"{l:g}u", b=str(bends))
