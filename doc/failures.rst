@@ -126,3 +126,11 @@ so at the operating point int_rst is still low, and an integrator with its reset
 no operating point. The channel benches now start from the reset state with .ic on the integrator outputs, its
 sense node, the inputs and q, and the operating point converges at every corner with the same codes.
 
+
+Shorted gate lines in the DAC's logic rows
+------------------------------------------
+
+The first drawing of the DAC's steering logic failed LVS with the ports pos and neg shorted. The gate lines of
+the nmos row rise to their tracks and those of the pmos row drop to theirs, and where a pmos gate stood in the
+same column as an nmos gate whose track lay further up, the two Metal1 lines overlapped. The pmos row is now
+placed with every gate at least 0.7 um from an nmos gate's column, and the logic and the DAC match.

@@ -16,7 +16,7 @@ def draw(layout):
     canvas = Canvas(layout, "integrator_cint")
     pitch = UNIT + 1.2 + GAP
 
-    # place units
+    # place the units
     units = []
     for index, side in enumerate(ORDER):
         plate, bottom, top = mim(canvas, index * pitch, 0.0, UNIT, UNIT)
@@ -27,13 +27,13 @@ def draw(layout):
     plate_top = units[0][2].top
     plate_bottom = units[0][2].bottom
 
-    # top plate buses above the row
+    # run the top plate buses above the row
     landing = plate_top + 1.0
     top_buses = {"A": landing + 3.0, "B": landing + 3.0 + BUS_PITCH}
     for side, y in top_buses.items():
         run(canvas, "Metal4", y, left, right, BUS)
 
-    # bottom plate buses below the row
+    # run the bottom plate buses below the row
     bottom_buses = {"A": plate_bottom - 3.0, "B": plate_bottom - 3.0 - BUS_PITCH}
     for side, y in bottom_buses.items():
         run(canvas, "Metal4", y, left, right, BUS)
@@ -53,7 +53,7 @@ def draw(layout):
         via(canvas, x - TAB / 2, bottom_buses[side] - BUS / 2, x + TAB / 2, bottom_buses[side] + BUS / 2,
             "Metal4", "Metal5")
 
-    # ports
+    # label the ports
     canvas.label("Metal4", left + 1.0, top_buses["A"], "outn")
     canvas.label("Metal4", left + 1.0, top_buses["B"], "outp")
     canvas.label("Metal4", left + 1.0, bottom_buses["A"], "inp")

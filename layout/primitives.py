@@ -52,9 +52,6 @@ CONT_SPACE = 0.18
 CONT_ENCLOSURE = 0.07
 METAL1_CONT_ENCLOSURE = 0.05
 
-# minimum widths of routing
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
-
 
 class Canvas:
     """One top cell of a layout, drawn in um."""
@@ -196,7 +193,6 @@ def tap_ring(canvas, x1, y1, x2, y2, kind, width=0.5):
     """
     canvas.ring("Activ", x1, y1, x2, y2, width)
     canvas.ring("Metal1", x1, y1, x2, y2, width)
-    inner = width - 2 * CONT_ENCLOSURE
     for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
                                (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
         _cut_array(canvas, "Cont", bx1 + CONT_ENCLOSURE, by1 + CONT_ENCLOSURE,
@@ -205,7 +201,6 @@ def tap_ring(canvas, x1, y1, x2, y2, kind, width=0.5):
         canvas.ring("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1, width + 0.2)
     else:
         canvas.rect("NWell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
-    return inner
 
 
 def tap_strip(canvas, x1, y1, x2, y2, kind):
@@ -430,7 +425,7 @@ class Rows:
         pmos_top = max(device.active.top for device in pmos_row)
         self.upper = Channel(canvas, pmos_top + 0.9, upper_nets)
 
-        # terminals
+        # drop the terminals into the channels
         self.tie_bottom = self.lower.span()[0] - 1.0
         self.tie_top = self.upper.span()[1] + 1.0
         for device, (name, w, l, nets, gate) in zip(nmos_row, nmos_devices):
@@ -464,7 +459,7 @@ class Rows:
                 link_x += 0.8
         self.outer_right = link_x
 
-        # ties
+        # draw the ties
         tap_strip(canvas, self.left, self.tie_bottom - 0.5, self.right, self.tie_bottom, "p")
         tap_strip(canvas, self.left, self.tie_bottom, self.left + 0.5, nmos_top + 0.2, "p")
         tap_strip(canvas, self.right - 0.5, self.tie_bottom, self.right, nmos_top + 0.2, "p")
