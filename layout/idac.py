@@ -135,8 +135,8 @@ def n_mirror(canvas, x, y):
     return {"box": outer, "top": top_channel, "gates": gate_channel}
 
 
-# P mirror: reference parts A (XMP0) and unit parts B (XMP1), each device five two-finger parts
-P_ORDER = "ABBAABBAAB"
+# P mirror: reference fingers A (XMP0) and unit fingers B (XMP1), each device ten single-finger parts
+P_ORDER = "ABBA" * 5
 P_NETS = {"A": ("pref_s", "pref_x"), "B": ("punit_s", "punit_x")}
 P_TRACKS = ["pref_s", "punit_s", "pref_x", "punit_x", "iref_p", "psw", "r0mid", "r1mid", "vdd"]
 # rppd halves in series, common centroid, (name, first head, second head)
@@ -161,7 +161,7 @@ def _cascode(canvas, x, y, drain, source, channel):
 def p_mirror(canvas, x, y):
     """P pair with its degeneration and cascodes; (x, y) is the lower left of the left cascode's ring."""
     ring = 0.6
-    part, _ = outline(canvas.layout, "pmos", w=18, l=10, ng=2)
+    part, _ = outline(canvas.layout, "pmos", w=9, l=10, ng=1)
     cascode, _ = outline(canvas.layout, "pmos", w=100, l=1, ng=10)
     pitch = part.width() + 2.4
     main_x = x + 2 * (ring + 1.0) + cascode.width() + 2.8
@@ -172,9 +172,9 @@ def p_mirror(canvas, x, y):
     gate_xs = []
     for index, side in enumerate(P_ORDER):
         part_x = main_x + ring + 1.5 + index * pitch
-        device = mos(canvas, "pmos", part_x, row_y, 18, 10, 2)
+        device = mos(canvas, "pmos", part_x, row_y, 9, 10, 1)
         source, drain = P_NETS[side]
-        for strip, net in zip(device.strips, (source, drain, source)):
+        for strip, net in zip(device.strips, (source, drain)):
             top_channel.drop(net, strip.center().x, strip.top)
         pad = gate_strap(canvas, device, "bottom")
         gate_x = device.gates[0].center().x
