@@ -126,7 +126,6 @@ so at the operating point int_rst is still low, and an integrator with its reset
 no operating point. The channel benches now start from the reset state with .ic on the integrator outputs, its
 sense node, the inputs and q, and the operating point converges at every corner with the same codes.
 
-
 Gain-boost loops with 43 to 57 degrees of margin
 ------------------------------------------------
 
@@ -145,3 +144,11 @@ was a 2 um device mirrored from XMNF1, which sits at only 0.1 to 0.14 V, so DIBL
 its ratio while the load mirror needed nearly the same current at every corner. The tail is now a chain of four
 2 um segments, and cross-coupled loads of half the diode size cut the imbalance the loop needs to a third. The
 error is -0.4 mV at the typical corner, -2.1 mV at the slow corner and 2.5 mV at the fast corner.
+
+Shorted gate lines in the DAC's logic rows
+------------------------------------------
+
+The first drawing of the DAC's steering logic failed LVS with the ports pos and neg shorted. The gate lines of
+the nmos row rise to their tracks and those of the pmos row drop to theirs, and where a pmos gate stood in the
+same column as an nmos gate whose track lay further up, the two Metal1 lines overlapped. The pmos row is now
+placed with every gate at least 0.7 um from an nmos gate's column, and the logic and the DAC match.

@@ -14,6 +14,7 @@ OUTPUT = "build/layout"
 CELLS = [
     "integrator_cint",
     "integrator_reset",
+    "idac",
     "integrator_ota",
 ]
 
