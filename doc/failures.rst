@@ -133,8 +133,9 @@ Broken between the boost amplifier and the cascode gate, with every other loop c
 had 44 degrees at the typical corner, 43 at the slow corner and 57 at the fast corner, crossing over at 6.7 to 10
 MHz. Nothing set a dominant pole at the boost output, so the crossover landed on the fold-node pole near 8 MHz.
 A 100 fF MIM capacitor from each boost output to vss now brings the crossover down to 1.0 to 1.5 MHz, and the
-margin is 83 to 86 degrees at every corner, also at 1.08 V and 70 C. The break points are pins of the OTA, and
-the boost_loop bench measures both sides.
+margin is 83 to 86 degrees at every corner, also at 1.08 V and 70 C. On the extracted OTA the crossover is 0.4
+to 0.6 MHz and the margin 76 to 80 degrees. The break points are pins of the OTA, and the boost_loop bench
+measures both sides.
 
 Output common mode 22.6 mV high at the fast corner
 --------------------------------------------------
