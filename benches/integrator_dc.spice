@@ -36,13 +36,6 @@ Cloadn outn 0 30f
 .control
 set num_threads=1
 
-* operating point in reset, where the sense node is tied to the outputs
-op
-let gm = @n.x1.xota.xmp1.nsg13_lv_pmos[gm]*1e6
-let tau = 1n/gm*1e12
-echo "gm_us = $&gm"
-echo "tau_us = $&tau"
-
 * Ramp the output from reset with a constant current and take the
 * incremental gain from differences 100 us apart. The sense node keeps its
 * charge over this time, as it does after a reset in the channel, whereas a
