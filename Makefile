@@ -3,9 +3,10 @@
 LOGIC_SOURCES := rtl/sequencer.sv rtl/predictor.sv rtl/pwm.sv rtl/camdelta_logic.sv
 LOGIC := build/logic/camdelta_logic
 CONFIG := signoff/camdelta.toml
+CORE_CONFIG := signoff/camdelta_core.toml
 TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 
-.PHONY: all python logic conversion check test lint signoff ideal-loop acquisition transfer-schematic crossed comparator-offset input-offset clean
+.PHONY: all python logic conversion check test lint signoff ideal-loop acquisition transfer-schematic crossed comparator-offset input-offset layout layout-png clean
 
 all: conversion
 
@@ -26,11 +27,11 @@ $(LOGIC): $(LOGIC_SOURCES)
 	iverilog -g2012 -o $@ $(LOGIC_SOURCES)
 
 # Convert +55 nA and -30 nA once at the typical corner
-conversion: python logic
+conversion: python logic layout
 	signoff sim $(CONFIG) transfer --corner tt
 	@grep -h -e "^codes:" -e "^error_pct" -e "^iin_na" $$(find $(TRANSFER_RUNS) -name post.log | sort)
 
-check: python logic lint test signoff
+check: python logic layout lint test signoff
 
 lint:
 	verilator --lint-only -Wall --top-module camdelta_logic $(LOGIC_SOURCES)
@@ -38,8 +39,9 @@ lint:
 test: python
 	python3 -m pytest -q tests
 
-signoff: python logic
-	signoff run $(CONFIG)
+# Sign off the core first, then the channel, and fail if either fails
+signoff: python logic layout
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); channel=$$?; test $$core -eq 0 -a $$channel -eq 0
 
 ideal-loop: python
 	python3 -m model.ideal_loop
@@ -49,27 +51,37 @@ ideal-loop: python
 # status is ignored here and each run must still print its late window.
 ACQUISITION_LOGS = $$(find build/acquisition -name post.log | sort) /dev/null
 
-acquisition: python logic
+acquisition: python logic layout
 	python3 -m model.ideal_loop --acquisition
 	-signoff sim $(CONFIG) transfer --corner ss --at iin=100n,-100n --at cycles=80 --out build/acquisition
 	@grep -h -e "^codes:" -e "error_pct" -e "^iin_na" -e "late_" $(ACQUISITION_LOGS)
 	@test "$$(cat $(ACQUISITION_LOGS) | grep -c '^late_error_pct')" -eq 2
 
 # The transfer rows on the schematics, for comparison with the extracted core
-transfer-schematic: python logic
+transfer-schematic: python logic layout
 	signoff sim $(CONFIG) transfer --corner tt,ss,ff --schematic --out build/transfer_schematic
 	@grep -h -e "^iin_na" -e "^error_pct" $$(find build/transfer_schematic -name post.log | sort)
 
 # Block benches at the crossed corners, judged against the rows of those benches
-crossed: python logic
+crossed: python logic layout
 	python3 benches/targets.py crossed
 
 # Spreads over 40 fixed-seed mismatch samples
-comparator-offset: python
+comparator-offset: python layout
 	python3 benches/targets.py comparator_offset
 
-input-offset: python
+input-offset: python layout
 	python3 benches/targets.py input_offset
+
+# Draw the core's leaf cells into build/layout
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+# Write a picture of each drawn cell into doc/layout
+layout-png: layout
+	$(PYTHON_EXE) layout/snapshot.py
 
 clean:
 	rm -rf build
