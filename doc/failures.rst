@@ -134,3 +134,14 @@ The first drawing of the DAC's steering logic failed LVS with the ports pos and 
 the nmos row rise to their tracks and those of the pmos row drop to theirs, and where a pmos gate stood in the
 same column as an nmos gate whose track lay further up, the two Metal1 lines overlapped. The pmos row is now
 placed with every gate at least 0.7 um from an nmos gate's column, and the logic and the DAC match.
+
+Time step failure in dac_charge without the DAC's wire loads
+-------------------------------------------------------------
+
+Once the estimated wire loads were taken out of the DAC schematic, mismatch sample 6 of dac_charge at the typical
+corner and 0 C stopped with "timestep too small" at 347.5 us, the 1 ns edge that ends the last -5 pulse, and the
+row had no value for that run. The same six samples with the wire loads still in the schematic all run, with a
+worst error of 1.07 % FS. With no capacitance on the steering nodes, the make-before-break switching leaves nodes
+that only the switches' junctions hold. The drawn DAC carries 1.2 pF of extracted wiring capacitance, and with
+its layout named in the main configuration the extracted netlist runs all six samples (worst 1.00 % FS), so the
+main configuration must simulate the drawn DAC.
