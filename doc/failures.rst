@@ -142,7 +142,6 @@ Once the estimated wire loads were taken out of the DAC schematic, mismatch samp
 corner and 0 C stopped with "timestep too small" at 347.5 us, the 1 ns edge that ends the last -5 pulse, and the
 row had no value for that run. The same six samples with the wire loads still in the schematic all run, with a
 worst error of 1.07 % FS. The 5 to 30 fF loads were the only capacitance on the switch and steering nodes beyond
-the devices' own, and without them the solver fails at that edge. The drawn DAC carries 1.2 pF of extracted
-wiring capacitance, and with
-its layout named in the main configuration the extracted netlist runs all six samples (worst 1.00 % FS), so the
-main configuration must simulate the drawn DAC.
+the devices' own, and without them the solver fails at that edge. The drawn DAC carries 1.2 pF of extracted wiring
+capacitance, and with its layout named in the main configuration the extracted netlist runs all six samples (worst
+1.00 % FS), so the main configuration must simulate the drawn DAC.
