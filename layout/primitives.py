@@ -100,11 +100,10 @@ class Canvas:
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
-        keep = self.layout.cell(self.cell.cell_index())
-        self.layout.write(path, _only_cell_options(self.layout, keep))
+        self.layout.write(path, _only_cell_options(self.cell))
 
 
-def _only_cell_options(layout, cell):
+def _only_cell_options(cell):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.select_all_cells = False
@@ -377,12 +376,12 @@ class Channel:
         """Carry the net's track on to x."""
         self.reach[net].append(x)
 
-    def draw(self, extra=0.0):
+    def draw(self):
         for net, xs in self.reach.items():
             if xs:
                 # keep a lone track above the minimum Metal2 area
-                x1 = min(xs) - 0.145 - extra
-                x2 = max(max(xs) + 0.145 + extra, x1 + 0.6)
+                x1 = min(xs) - 0.145
+                x2 = max(max(xs) + 0.145, x1 + 0.6)
                 run(self.canvas, "Metal2", self.tracks[net], x1, x2, self.TRACK)
 
     def span(self):
