@@ -135,9 +135,10 @@ def n_mirror(canvas, x, y):
     return {"box": outer, "top": top_channel, "gates": gate_channel}
 
 
-# P mirror: reference fingers A (XMP0) and unit fingers B (XMP1), each device ten single-finger parts
-P_ORDER = "ABBA" * 5
-P_NETS = {"A": ("pref_s", "pref_x"), "B": ("punit_s", "punit_x")}
+# P mirror: reference fingers A (XMP0) and unit fingers B (XMP1), each device ten single-finger parts.
+# The dummy fingers D at the ends are tied to vdd, so that no finger of the pair stands at the row's edge.
+P_ORDER = "D" + "ABBA" * 5 + "D"
+P_NETS = {"A": ("pref_s", "pref_x", "pref_x"), "B": ("punit_s", "punit_x", "pref_x"), "D": ("vdd", "vdd", "vdd")}
 P_TRACKS = ["pref_s", "punit_s", "pref_x", "punit_x", "iref_p", "psw", "r0mid", "r1mid", "vdd"]
 # rppd halves in series, common centroid, (name, first head, second head)
 RESISTORS = [("R0a", "vdd", "r0mid"), ("R1a", "vdd", "r1mid"), ("R1b", "r1mid", "punit_s"),
@@ -173,12 +174,12 @@ def p_mirror(canvas, x, y):
     for index, side in enumerate(P_ORDER):
         part_x = main_x + ring + 1.5 + index * pitch
         device = mos(canvas, "pmos", part_x, row_y, 9, 10, 1)
-        source, drain = P_NETS[side]
+        source, drain, gate = P_NETS[side]
         for strip, net in zip(device.strips, (source, drain)):
             top_channel.drop(net, strip.center().x, strip.top)
         pad = gate_strap(canvas, device, "bottom")
         gate_x = device.gates[0].center().x
-        top_channel.drop("pref_x", gate_x, pad.center().y, layer="Metal3")
+        top_channel.drop(gate, gate_x, pad.center().y, layer="Metal3")
         gate_xs.append(gate_x)
         if index:
             tie_x = part_x - 1.2
