@@ -1,0 +1,106 @@
+Core layout
+===========
+
+The core's leaf cells are drawn by one KLayout Python script from the kit's PCells. Every device is placed and
+every wire is drawn by coordinates, and each cell is written as its own top cell with its ports labelled on
+metal.
+
+Building and checking
+---------------------
+
+Run ``make layout`` to write ``build/layout/CELL.gds`` for each cell, and ``make layout-png`` to renew the
+pictures in this folder. The drawing of each cell is in ``layout/CELL.py``, and the shared functions (PCells,
+rectangles and paths on named layers, via stacks, tie rings, channels of tracks and port labels) are in
+``layout/primitives.py``. You check the cells with::
+
+    signoff run signoff/camdelta_core.toml --only drc,lvs,pex -v
+
+and write the extracted netlist of one cell with ``signoff extract signoff/camdelta_core.toml idac``.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - arrangement
+     - area (um2)
+     - wiring (fF)
+   * - integrator_cint
+     - eight 6.25 pF cap_cmim units
+     - one row ABBABAAB, top plates to Metal4 buses above, bottom plates to buses below
+     - 45264
+     - 556.8
+   * - integrator_reset
+     - seven small MOS
+     - nmos row, gate channel, pmos row, with substrate and well ties
+     - 315
+     - 21.5
+   * - idac
+     - 54 MOS and rppd halves
+     - steering logic, N mirror and P mirror stacked, supplies and switch lines on Metal4 risers
+     - 47032
+     - 1261
+
+The pictures ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the cells as drawn.
+
+Matching in the DAC
+-------------------
+
+The N reference stack (XMN0) and the N unit stack (XMN1) are drawn as sixteen 19/10 segments in two rows of
+eight. The stacks alternate segment by segment, and the lower row is the upper one mirrored, so both stacks have
+their centroid at the middle of the array. The cascodes XMNC0 and XMNC1 stand at the left end of the upper row,
+and a substrate ring surrounds the mirror.
+
+The P pair (XMP0 and XMP1) is drawn as twenty single 9/10 fingers in the order ABBA, five times, with a dummy
+finger tied to vdd at each end and well ties between the fingers, inside a well ring on vdd. Each rppd of the
+pair is drawn as two series halves of nine bends, placed R0 R1 R1 R0 inside a substrate ring over the pair.
+The cascodes XMPC0 and XMPC1 have their bulk on their source, so each stands in its own well with a ring tied to
+its source.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports and the layer of their labels
+   * - integrator_cint
+     - inp, inn, outp, outn on Metal4
+   * - integrator_reset
+     - vdd, vss on Metal1; inp, inn, outp, outn, vcms, rst on Metal2
+   * - idac
+     - vdd, vss on Metal4; outp, outn, shunt, pos, neg, iref_p, iref_n on Metal2
+
+DAC results
+-----------
+
+The idac_unit testbench holds the DAC's outputs at 0.35 V and prints the charge error of the +7 and -5 cycles in
+% of the 10 pC full scale. At the typical corner the drawn DAC gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - N unit (nA)
+     - 99.657
+     - 99.657
+   * - P unit (nA)
+     - 99.791
+     - 99.797
+   * - gain error (%)
+     - -0.276
+     - -0.273
+   * - extra charge per pulse, + and - (fC)
+     - 0.127, 0.164
+     - -0.005, 0.045
+   * - charge error, +7 and -5 (% FS)
+     - 0.240, 0.171
+     - 0.239, 0.170
+
+The extracted DAC gives a worst charge error of 0.108 % FS at the slow corner and 0.028 % FS at the fast corner.
