@@ -11,6 +11,9 @@ Rctp ep re 10meg
 Isig re ep {iin}
 
 * second electrode with no signal
+* Isign is zero unless a testbench sets it with alter, for example to share a
+* common-mode current between the electrodes or to balance a DAC held on.
 Rsn in_n en 1k
 Cdn en re 1n
 Rctn en re 10meg
+Isign re en 0
