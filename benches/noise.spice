@@ -4,7 +4,7 @@ noise bench
 .include ip/cmloop.spice
 .include ip/idac.spice
 .include benches/include/electrodes.spice
-.param iin=0
+.param iin=100n
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -17,15 +17,16 @@ Xcm vdd 0 in_p in_n ref0 ib_cm cmloop
 Xdac vdd 0 in_p in_n ref0 vdd 0 iref_p iref_n idac
 
 * DC path across each Cint
-* A bare 1 MOhm from input to output would also have to carry the step from the 0.35 V input
-* common mode to the VDD/2 output common mode, about 250 nA per side, which the input loop cannot
-* sink. The bench source in series takes up both that step and the DAC's 100 nA times R, and the
-* large noiseless R keeps the OTA's voltage noise (seen as vn/R) out of the figure.
+* The DAC at code +8 sinks 100 nA from in_p and sources 100 nA into in_n. The full-scale
+* signal on the working electrode and -100 nA on the second electrode (Isign, set below)
+* return both, so these paths carry only the DAC's error and the step from the 0.35 V
+* input common mode to the VDD/2 output common mode. The large noiseless R keeps the OTA's
+* voltage noise (seen as vn/R) out of the figure.
 .param rdc=100meg
 Rdc_p in_p dcp {rdc} noisy=0
-Vdc_p outn dcp {vdd/2 - 0.35 - 100n*rdc}
+Vdc_p outn dcp {vdd/2 - 0.35}
 Rdc_n in_n dcn {rdc} noisy=0
-Vdc_n outp dcn {vdd/2 - 0.35 + 100n*rdc}
+Vdc_n outp dcn {vdd/2 - 0.35}
 
 * comparator input and wire-load estimates
 Cload_outp outp 0 30f
@@ -33,17 +34,37 @@ Cload_outn outn 0 30f
 Cw_in_p in_p 0 60f
 Cw_in_n in_n 0 60f
 
-* start the CMFB sense node at the output common mode, because only pseudo-resistors hold it
-.nodeset v(xint.vcms)={vdd/2}
+* operating point
+* Only pseudo-resistors of hundreds of GOhm hold the CMFB sense node with the reset open, so it is
+* set near the output common mode and the inputs near their target. An abstol of 1e-13 lets the
+* source stepping finish at 0 C, where 1e-14 falls back to a transient operating point.
+.nodeset v(xint.vcms)={vdd/2} v(in_p)=0.35 v(in_n)=0.35
+.option abstol=1e-13
 
 .control
 set num_threads=1
 
-* signal source as the noise input
+* balance the DAC on the second electrode, signal source as the noise input
+alter @isign[dc]=-100n
 alter @isig[acmag]=1
 op
 let cm_error = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+let vod = (v(outp) - v(outn)) * 1e3
+let vin_cm = (v(in_p) + v(in_n)) / 2
 echo "cm_error_mv = $&cm_error"
+echo "vod_mv = $&vod"
+echo "vin_cm = $&vin_cm"
+
+* refuse a wrong operating point, since ngspice falls back to a transient one without an error
+if abs(vin_cm - 0.35) > 5e-3 | abs(vod) > 300 | abs(cm_error) > 50
+  echo "error: operating point off (inputs $&vin_cm V, outputs $&vod mV apart), no noise run"
+  quit 1
+end
+
+* rebuild the circuit, so the noise analysis repeats exactly the operating point checked above
+reset
+alter @isign[dc]=-100n
+alter @isig[acmag]=1
 noise v(outp,outn) isig lin 191 1 20 1
 setplot noise1
 
