@@ -1,5 +1,62 @@
 * Input common-mode loop
 
+* long devices as chains
+* The lv models are fitted up to L = 10 um, so every longer device is a series
+* chain of segments on one gate and bulk.
+.subckt cmloop_nbias d g s b
+XS1 d g m1 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS2 m1 g m2 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS3 m2 g m3 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS4 m3 g m4 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS5 m4 g m5 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS6 m5 g m6 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS7 m6 g m7 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS8 m7 g m8 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS9 m8 g m9 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS10 m9 g m10 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS11 m10 g m11 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS12 m11 g m12 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS13 m12 g m13 b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XS14 m13 g s b sg13_lv_nmos w=3.6u l=10u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+.ends cmloop_nbias
+
+.subckt cmloop_ncas d g s b
+XS1 d g m1 b sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS2 m1 g m2 b sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS3 m2 g m3 b sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS4 m3 g m4 b sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS5 m4 g m5 b sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS6 m5 g s b sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends cmloop_ncas
+
+.subckt cmloop_nsink d g s b
+XS1 d g m1 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS2 m1 g m2 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS3 m2 g m3 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS4 m3 g m4 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS5 m4 g m5 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS6 m5 g m6 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS7 m6 g m7 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS8 m7 g m8 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS9 m8 g m9 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS10 m9 g m10 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS11 m10 g m11 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS12 m11 g m12 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS13 m12 g m13 b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XS14 m13 g s b sg13_lv_nmos w=7.2u l=10u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+.ends cmloop_nsink
+
+.subckt cmloop_psource d g s b
+XS1 d g m1 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS2 m1 g m2 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS3 m2 g m3 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS4 m3 g m4 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS5 m4 g m5 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS6 m5 g m6 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS7 m6 g m7 b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS8 m7 g s b sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+.ends cmloop_psource
+
 * The loop is drawn as a core with the amplifier output (amp) and the output
 * source gates (gate) on separate ports, so a testbench can break it there.
 .subckt cmloop_core vdd vss inp inn vcm ib amp gate
@@ -9,13 +66,17 @@ XMPB0 ib ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * sink gate bias
 XMPB1 vbn ib vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB1 vbn vbn vss vss sg13_lv_nmos w=3.6u l=140u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* 3.6/10 um x 14, half an output sink
+XMNB1 vbn vbn vss vss cmloop_nbias
 
 * cascode biases
 XMPB2 vbnc ib vdd vdd sg13_lv_pmos w=1.4u l=8u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-XMNB2 vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNB3 vbpc vbnc vss vss sg13_lv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPB3 vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.3/10 um x 6, weak diodes lift vbnc to about 0.4 V
+XMNB2 vbnc vbnc vss vss cmloop_ncas
+XMNB3 vbpc vbnc vss vss cmloop_ncas
+* 0.5/10 um x 2, puts vbpc about 0.5 V below vdd
+XMPB3_1 vbpc vbpc pb3_1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPB3_2 pb3_1 vbpc vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * zero resistor bias
 * MNR1 matches the Vgs of MN5, so rep sits at the DC level of n1, and MNR2 sets
@@ -59,16 +120,20 @@ XMNRZ7 mid vrz rz6 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 * output source and sink on inp, about 70 nA idle
 * Sources and sinks are over 1000 um2 each because their mismatch and flicker
 * land on the input as a differential current.
-XMPO_P src_p gate vdd vdd sg13_lv_pmos w=16u l=64u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 16/8 um x 8: 1024 um2, W for 1.4 uA net drive at ss
+XMPO_P src_p gate vdd vdd cmloop_psource
 XMPC_P inp vbpc src_p vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNC_P inp vbnc snk_p vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNO_P snk_p vbn vss vss sg13_lv_nmos w=7.2u l=140u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+* 7.2/10 um x 14: 1008 um2, twice MNB1
+XMNO_P snk_p vbn vss vss cmloop_nsink
 
 * output source and sink on inn
-XMPO_N src_n gate vdd vdd sg13_lv_pmos w=16u l=64u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 16/8 um x 8: 1024 um2, W for 1.4 uA net drive at ss
+XMPO_N src_n gate vdd vdd cmloop_psource
 XMPC_N inn vbpc src_n vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNC_N inn vbnc snk_n vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNO_N snk_n vbn vss vss sg13_lv_nmos w=7.2u l=140u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+* 7.2/10 um x 14: 1008 um2, twice MNB1
+XMNO_N snk_n vbn vss vss cmloop_nsink
 
 * wire-load estimates
 Cw_ib ib vss 20f
