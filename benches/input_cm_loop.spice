@@ -1,42 +1,30 @@
 * input common-mode loop gain
 .include ip/cmloop.spice
 .include ip/integrator.spice
+.include benches/include/electrodes.spice
 .param iin=0
 
-* The 1 Tohm shunts give the integrator's sense node a DC path. Without them the
-* operating point fails at ss and ngspice silently falls back to a transient one.
-.option method=gear reltol=1e-4 rshunt=1e12
-
-* supply, references and bias
+* supply and bias
 vdd vdd 0 {vdd}
-vref ref0 0 0.35
 ibias ib 0 100n
-
-* electrodes
-* In operation the DAC returns the differential part of iin on average, so the loop sees only the
-* common-mode part, iin/2 on each input. Both electrodes carry that part here, so the operating
-* point is the loop's own without a stand-in for the DAC.
-rsp inp ep 1k
-cdp ep re 1n
-rdp ep re 10meg
-isig re ep {iin/2}
-isign re en {iin/2}
-rsn inn en 1k
-cdn en re 1n
-rdn en re 10meg
-rre re ref0 1k
 
 * integrator inputs as load, reset open, on its own supply
 vddint vddint 0 {vdd}
-xint vddint 0 inp inn outp outn vocm 0 ibint integrator
+xint vddint 0 in_p in_n outp outn vocm 0 ibint integrator
 ibint ibint 0 100n
 rtop vddint vocm 10meg
 rbot vocm 0 10meg
 
 * loop broken between amplifier output and output gates
-x1 vdd 0 inp inn ref0 ib amp gate cmloop_core
+x1 vdd 0 in_p in_n ref0 ib amp gate cmloop_core
 vinj gate amp dc 0 ac 1
 iinj 0 amp dc 0 ac 0
+
+* operating point
+* Only pseudo-resistors of hundreds of GOhm hold the CMFB sense node with the reset open, so it is
+* set near the output common mode, with the outputs and inputs near their targets.
+.nodeset v(xint.vcms)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(in_p)=0.35 v(in_n)=0.35
+.option method=gear abstol=1e-14
 
 .control
 set num_threads=1
@@ -44,8 +32,6 @@ set wr_singlescale
 set wr_vecnames
 
 foreach current -100e-9 0 100e-9
-  alterparam iin = $current
-  reset
   let cur = $current
   if cur < 0
     set case = m100
@@ -58,14 +44,34 @@ foreach current -100e-9 0 100e-9
   end
   echo "running iin = $current"
 
-  * voltage injection
+  * In operation the DAC returns the differential part of iin on average, so the loop sees
+  * only the common-mode part, iin/2 on each electrode.
+  let half = cur / 2
+  alter @isig[dc] = $&half
+  alter @isign[dc] = $&half
+
+  * operating point and first stage
   alter vinj acmag=1
   alter iinj acmag=0
   op
   let idd = -i(vdd)*1e6
-  let vin = (v(inp)+v(inn))/2
+  let vin = (v(in_p)+v(in_n))/2
+  let iq = @n.x1.xmno_p.xs1.nsg13_lv_nmos[ids]*1e9
+  let gm1 = @n.x1.xma1.nsg13_lv_pmos[gm] + @n.x1.xmb1.nsg13_lv_pmos[gm]
+  let go1 = @n.x1.xma1.nsg13_lv_pmos[gds] + @n.x1.xmb1.nsg13_lv_pmos[gds] + @n.x1.xmn4.nsg13_lv_nmos[gds]
+  let gain1 = 20*log10(gm1/go1)
+  let headroom = (v(x1.n1) - @n.x1.xmn4.nsg13_lv_nmos[vdss])*1e3
   echo "idd_ua_{$case} = $&idd"
   echo "vin_cm_{$case} = $&vin"
+  echo "iq_na_{$case} = $&iq"
+  echo "stage1_gain_db_{$case} = $&gain1"
+  echo "mn4_headroom_mv_{$case} = $&headroom"
+  if abs(vin - 0.35) > 5e-3
+    echo "error: operating point off (inputs at $&vin V)"
+    quit 1
+  end
+
+  * voltage injection
   ac dec 40 1 10meg
   set vplot = $curplot
   let tv = -v(amp)/v(gate)
