@@ -78,15 +78,26 @@ XMNB3 vbpc vbnc vss vss cmloop_ncas
 XMPB3_1 vbpc vbpc pb3_1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPB3_2 pb3_1 vbpc vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* second-stage bias, 50 nA through an NMOS mirror
+* XMP6 and XMPB4 take their gates from their own line (ib2), because the
+* gate-drain leakage of XMP6 would carry the amp swing into ib, which sets Iq and
+* the tails, and at 70 C that path around the loop swamps the return ratio
+* below a few Hz.
+XMPB5 nb5 ib vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB5 nb5 nb5 vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB6 ib2 nb5 vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB6 ib2 ib2 vdd vdd sg13_lv_pmos w=2.8u l=8u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+
 * zero resistor bias
-* MNR1 matches the Vgs of MN5, so rep sits at the DC level of n1, and MNR2 sets
-* the gate drive of the triode chain from n1. The chain then tracks 1/gm of a
-* device at a fixed current, like the input pair, which keeps the zero and the
-* crossover in place over the corners. Do not tie the chain's gates to vdd: at
-* ff the gate leakage would put tens of nA into n1.
-XMPB4 vrz ib vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MNR1 is one unit of MN5 at the same current per unit, so rep sits at the DC
+* level of n1. XMPB4 delivers about 29 nA against 370 nA in XMP6, which is why MN5
+* has 13 units rather than 16. MNR2 sets the gate drive of the triode chain from
+* n1. The chain then tracks 1/gm of a device at a fixed current, like the input
+* pair, which keeps the zero and the crossover in place over the corners. Do not
+* tie the chain's gates to vdd: at ff the gate leakage would put tens of nA into n1.
+XMPB4 vrz ib2 vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR2 vrz vrz rep vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNR1 rep rep vss vss sg13_lv_nmos w=1.4u l=2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMNR1 rep rep vss vss sg13_lv_nmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * input stage, mean of inp and inn against vcm
 XMPTA tail_a ib vdd vdd sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -95,14 +106,17 @@ XMA1 n1 inp tail_a tail_a sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 XMA2 y vcm tail_a tail_a sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB1 n1 inn tail_b tail_b sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB2 y vcm tail_b tail_b sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMN3 y y vss vss sg13_lv_nmos w=3.7u l=2u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u
-XMN4 n1 y vss vss sg13_lv_nmos w=3.7u l=2u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u
+* 1.2/2, narrow enough to lift y with n1, so MN4 runs at about the Vds of MN3
+XMN3 y y vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN4 n1 y vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * second stage, 370 nA
 * MNC5 keeps the drain of MN5 low, close to that of its replica MNR1.
-XMP6 amp ib vdd vdd sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMP6 amp ib2 vdd vdd sg13_lv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMNC5 amp vbnc n5d vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMN5 n5d n1 vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 13 units of 0.4/10, one per MNR1: the low W/L lifts n1 to about 155 mV at ff,
+* 70 C, above the saturation voltage of MN4
+XMN5 n5d n1 vss vss sg13_lv_nmos w=5.2u l=10u ng=13 as=0.952p ad=0.952p ps=10.36u pd=10.36u
 
 * Miller capacitor, two 8 pF plates
 XCC1 mid amp cap_cmim w=72.5u l=72.5u
