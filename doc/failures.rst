@@ -126,3 +126,45 @@ so at the operating point int_rst is still low, and an integrator with its reset
 no operating point. The channel benches now start from the reset state with .ic on the integrator outputs, its
 sense node, the inputs and q, and the operating point converges at every corner with the same codes.
 
+
+Noise bench operating point with the DAC held on
+------------------------------------------------
+
+The noise bench returned the held-on DAC's 100 nA per side through 10 V bench sources and 100 MOhm, and its
+operating point converged only by chance. With the chained common-mode loop it fell back to a transient operating
+point at the slow corner and read 2.07 to 6964 pA/rtHz, depending on the nodesets. The analysis also repeats the
+operating point, and that second one could fail after the first had converged. The working electrode now carries
+the full-scale 100 nA and the second electrode -100 nA, so the DC paths across Cint carry only the DAC's error and
+the 0.25 V common-mode step. Nodesets on the sense node and both inputs with abstol at 1e-13 let every crossed case
+of tt, ss and ff at 0 and 70 C and 1.08 and 1.32 V converge without the transient fallback. The bench rebuilds the
+circuit before the noise analysis and stops without a figure if the inputs are more than 5 mV off 0.35 V or the
+outputs are off.
+
+Common-mode loop bench with rshunt
+----------------------------------
+
+The common-mode loop bench put 1 TOhm from every node to ground. At the slow corner that was stronger than the
+integrator's pseudo-resistors, so its outputs sat at 1.05 V and its sense node at 0.06 V while the margins were
+taken. Without rshunt and with only the sense node set, the operating point at the slow corner fell back to a
+transient one with the inputs 3 mV off and the second stage at 140 nA instead of 370 nA. Nodesets on the sense
+node, the integrator outputs and both inputs, with abstol at 1e-14, converge at every corner.
+
+First-stage headroom of the common-mode loop
+--------------------------------------------
+
+At ff, 70 C the first-stage output n1 sat at the VGS of MN5 (82 mV, 8/2 um at 370 nA in weak inversion), below the
+124 mV saturation voltage of its load MN4, and the first stage had 18 dB of gain against 29 dB at tt. MN5 is now 13
+units of 0.4/10 um and its replica MNR1 one unit, and the load mirror is 1.2/2 um so that y follows n1. MN4 has 33
+mV over its saturation voltage at ff and the gain is 29 to 31 dB at every corner. A first try with stacked 0.3/20
+um loads gave 40 dB, but the higher first-stage output resistance no longer shunted the Rz path, so the crossover
+rose to 30 kHz and the margin fell to 6 degrees at ss. Note that n1 now has further to travel after the inputs
+overshoot at start-up, so the slow-corner start-up takes 1.22 ms instead of 0.61 ms.
+
+Leakage path around the common-mode loop's break point
+------------------------------------------------------
+
+With the higher first-stage gain, the return ratio at ff read positive feedback below a few Hz (-139 degrees at 1
+Hz, -180 degrees at 1 mHz), while the margin at crossover was 77 degrees. The gate-drain leakage of the second-stage
+source XMP6, about 10 pS, carried the amp swing into the shared bias line ib, which sets Iq and the tails, and that
+path around the break point set a floor under the voltage return ratio. XMP6 and the zero resistor's replica now
+take their gate bias from their own line through a 50 nA NMOS mirror, which adds about 120 nA.
