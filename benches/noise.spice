@@ -76,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise.dat psd
 
-* contributions of the DAC and bias devices, referred to the input
+* contributions of the DAC, bias and common-mode loop output devices, referred to the input
 let dac_n_ref = onoise_n.xdac.xmnc0.nsg13_lv_nmos^2
 let dac_n_unit = onoise_n.xdac.xmnc1.nsg13_lv_nmos^2
 let bias_ref = onoise_n.xbias.xmnc0a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc0b.nsg13_lv_nmos^2
@@ -93,9 +93,16 @@ let dac_p_ref = onoise_n.xdac.xmp0.nsg13_lv_pmos^2 + onoise_n.xdac.xmpc0.nsg13_l
 let dac_p_unit = onoise_n.xdac.xmp1.nsg13_lv_pmos^2 + onoise_n.xdac.xmpc1.nsg13_lv_pmos^2 + onoise_n.xdac.xrp1.nr1^2
 let bias_p_ref = onoise_n.xbias.xmp0.nsg13_lv_pmos^2 + onoise_n.xbias.xmpc0.nsg13_lv_pmos^2 + onoise_n.xbias.xrp0.nr1^2
 let bias_p_out = onoise_n.xbias.xmp1.nsg13_lv_pmos^2 + onoise_n.xbias.xmpc1.nsg13_lv_pmos^2 + onoise_n.xbias.xrp1.nr1^2
+let cmloop_out = onoise_n.xcm.xcore.xmpc_p.nsg13_lv_pmos^2 + onoise_n.xcm.xcore.xmpc_n.nsg13_lv_pmos^2 + onoise_n.xcm.xcore.xmnc_p.nsg13_lv_nmos^2 + onoise_n.xcm.xcore.xmnc_n.nsg13_lv_nmos^2
+foreach seg 1 2 3 4 5 6 7 8
+  let cmloop_out = cmloop_out + onoise_n.xcm.xcore.xmpo_p.xs{$seg}.nsg13_lv_pmos^2 + onoise_n.xcm.xcore.xmpo_n.xs{$seg}.nsg13_lv_pmos^2
+end
+foreach seg 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let cmloop_out = cmloop_out + onoise_n.xcm.xcore.xmno_p.xs{$seg}.nsg13_lv_nmos^2 + onoise_n.xcm.xcore.xmno_n.xs{$seg}.nsg13_lv_nmos^2
+end
 let electrodes = onoise_rctp^2 + onoise_rctn^2 + onoise_rsp^2 + onoise_rsn^2 + onoise_rre^2
 let listed = 0 * psd
-foreach group dac_n_ref dac_n_unit dac_p_ref dac_p_unit bias_ref bias_p_sink bias_n_sink bias_p_out bias_p_ref electrodes
+foreach group dac_n_ref dac_n_unit dac_p_ref dac_p_unit bias_ref bias_p_sink bias_n_sink bias_p_out bias_p_ref cmloop_out electrodes
   let listed = listed + {$group}
   let contribution = sqrt(band({$group} * refer)) * 1e12
   echo "irn_{$group}_pa = $&contribution"
