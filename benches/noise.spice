@@ -69,46 +69,14 @@ noise v(outp,outn) isig lin 191 1 20 1
 setplot noise1
 
 * input-referred PSD for the band average in the post script
-define band(x) (mean(x) * length(x) - (x[0] + x[length(x) - 1]) / 2) / (length(x) - 1)
 let psd = inoise_spectrum^2
-let refer = (inoise_spectrum / onoise_spectrum)^2
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat psd
 
-* contributions of the DAC, bias and common-mode loop output devices, referred to the input
-let dac_n_ref = onoise_n.xdac.xmnc0.nsg13_lv_nmos^2
-let dac_n_unit = onoise_n.xdac.xmnc1.nsg13_lv_nmos^2
-let bias_ref = onoise_n.xbias.xmnc0a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc0b.nsg13_lv_nmos^2
-let bias_p_sink = onoise_n.xbias.xmnc1a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc1b.nsg13_lv_nmos^2
-let bias_n_sink = onoise_n.xbias.xmnc2a.nsg13_lv_nmos^2 + onoise_n.xbias.xmnc2b.nsg13_lv_nmos^2
-foreach seg 1 2 3 4 5 6 7 8
-  let dac_n_ref = dac_n_ref + onoise_n.xdac.xmn0.xs{$seg}.nsg13_lv_nmos^2
-  let dac_n_unit = dac_n_unit + onoise_n.xdac.xmn1.xs{$seg}.nsg13_lv_nmos^2
-  let bias_ref = bias_ref + onoise_n.xbias.xmn0.xs{$seg}.nsg13_lv_nmos^2
-  let bias_p_sink = bias_p_sink + onoise_n.xbias.xmn1.xs{$seg}.nsg13_lv_nmos^2
-  let bias_n_sink = bias_n_sink + onoise_n.xbias.xmn2.xs{$seg}.nsg13_lv_nmos^2
-end
-let dac_p_ref = onoise_n.xdac.xmp0.nsg13_lv_pmos^2 + onoise_n.xdac.xmpc0.nsg13_lv_pmos^2 + onoise_n.xdac.xrp0.nr1^2
-let dac_p_unit = onoise_n.xdac.xmp1.nsg13_lv_pmos^2 + onoise_n.xdac.xmpc1.nsg13_lv_pmos^2 + onoise_n.xdac.xrp1.nr1^2
-let bias_p_ref = onoise_n.xbias.xmp0.nsg13_lv_pmos^2 + onoise_n.xbias.xmpc0.nsg13_lv_pmos^2 + onoise_n.xbias.xrp0.nr1^2
-let bias_p_out = onoise_n.xbias.xmp1.nsg13_lv_pmos^2 + onoise_n.xbias.xmpc1.nsg13_lv_pmos^2 + onoise_n.xbias.xrp1.nr1^2
-let cmloop_out = onoise_n.xcm.xcore.xmpc_p.nsg13_lv_pmos^2 + onoise_n.xcm.xcore.xmpc_n.nsg13_lv_pmos^2 + onoise_n.xcm.xcore.xmnc_p.nsg13_lv_nmos^2 + onoise_n.xcm.xcore.xmnc_n.nsg13_lv_nmos^2
-foreach seg 1 2 3 4 5 6 7 8
-  let cmloop_out = cmloop_out + onoise_n.xcm.xcore.xmpo_p.xs{$seg}.nsg13_lv_pmos^2 + onoise_n.xcm.xcore.xmpo_n.xs{$seg}.nsg13_lv_pmos^2
-end
-foreach seg 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let cmloop_out = cmloop_out + onoise_n.xcm.xcore.xmno_p.xs{$seg}.nsg13_lv_nmos^2 + onoise_n.xcm.xcore.xmno_n.xs{$seg}.nsg13_lv_nmos^2
-end
-let electrodes = onoise_rctp^2 + onoise_rctn^2 + onoise_rsp^2 + onoise_rsn^2 + onoise_rre^2
-let listed = 0 * psd
-foreach group dac_n_ref dac_n_unit dac_p_ref dac_p_unit bias_ref bias_p_sink bias_n_sink bias_p_out bias_p_ref cmloop_out electrodes
-  let listed = listed + {$group}
-  let contribution = sqrt(band({$group} * refer)) * 1e12
-  echo "irn_{$group}_pa = $&contribution"
-end
-let rest = sqrt(band(psd - listed * refer)) * 1e12
-echo "irn_rest_pa = $&rest"
+* every device's contribution, which the post script groups by block, because extraction renumbers devices
+set filetype=ascii
+write noise_parts.raw
 
 echo "note: irn_pa is a .noise estimate with the DAC held on; the circuit is clocked, and ngspice has no periodic noise analysis"
 .endc

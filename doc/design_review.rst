@@ -119,3 +119,76 @@ test comes with a later part says so.
        Inputs from about 110 nA on are flagged, and step transients from reset can set it too.
      - ``tests/test_logic.py`` replays the ideal loop's decisions into the logic in Icarus at +90, +100, -100 and
        +130 nA and checks the codes, pulse widths and overflow.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as transistors and estimated wire loads, was read as a design review reads it and
+probed with short runs: double injection inside loops that the benches do not break, operating points at the
+corners, the transfer bench's waveforms at tt and the ideal loop at inputs other than the two specified ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The integrator's gain-boost amplifiers are feedback loops that no bench showed. Broken between the boost
+       amplifier's output and the cascode gate, they had 44 degrees at tt, 43 at ss and 57 at ff, crossing over
+       at 9 to 10 MHz on the fold-node pole.
+     - serious
+     - A 100 fF MIM capacitor on each boost output sets a dominant pole. Both break points are pins of the OTA,
+       joined in the integrator.
+     - boost_loop bench and the boost_phase_margin row (at least 60 deg) in both configurations: 75.6 to 79.8
+       deg on the extracted OTA at tt, ss and ff.
+   * - C2
+     - The input common-mode loop kept single devices up to L = 140 um, beyond the model's fitted 10 um, among
+       them the output devices whose flicker and mismatch reach the inputs. A chained version had been reverted
+       because the noise bench's operating point failed at ss.
+     - serious
+     - CMLOOP_C2_FIX
+     - CMLOOP_C2_COVER
+   * - C3
+     - The common-mode loop's first-stage load had 82 mV across it at ff, 70 C, against about 124 mV of
+       saturation voltage, so the first stage lost about 15 dB.
+     - moderate
+     - CMLOOP_C3_FIX
+     - CMLOOP_C3_COVER
+   * - C4
+     - The integrator's output common mode was 22.6 mV off at ff, because DIBL put the CMFB tail 10 to 37 %
+       above its ratio.
+     - moderate
+     - The tail is a chain of four 2 um segments, and cross-coupled loads cut the imbalance that the loop needs
+       to a third.
+     - integrator_dc prints cm_error_mv: -0.4, -2.1 and 2.5 mV at tt, ss and ff.
+   * - C5
+     - The loop benches wrote their own electrode models, and input_cm_loop put rshunt = 1e12 on every node.
+     - moderate
+     - Every loop bench includes the shared electrode fragment, which carries a second-electrode current that a
+       bench can set. input_cm_loop holds the integrator's sense node with a .nodeset.
+     - CMLOOP_C5_COVER
+   * - C6
+     - The channel benches drove the modulator's logic pins from XSPICE bridges with zero impedance and 1 ns
+       edges, and q drove nothing.
+     - moderate
+     - The bridges feed the kit's sg13g2_buf_1, which drives each pin through an estimated 10 fF of routing, and
+       q drives a sg13g2_buf_1 input in front of the logic's bridge.
+     - The channel benches (transfer, startup, power): the codes at +55 and -30 nA are unchanged at tt.
+   * - C7
+     - Above about 60 nA the predictor overshoots to its limit after reset and rings for 30 to 40 samples, and
+       the integrator leaves its linear range on the way.
+     - moderate
+     - No change to the loop. Acquisition against input is stated in the README, and recovery from the
+       overload is shown on transistors.
+     - ``make acquisition``: the ideal loop's table, and +-100 nA from reset at ss for 80 cycles on the extracted
+       core. The transistor codes equal the ideal loop's for 39 samples, the integrator peaks at 1.02 V
+       differential and the last 24 codes read exactly +-8.
+   * - C8
+     - ``make`` needed the pinned Python packages installed by hand first.
+     - minor
+     - ``make`` and ``make check`` install them, once per change of requirements.txt.
+     - ``.ci/run`` on a clean clone, which no longer installs them itself.

@@ -122,6 +122,91 @@ def test_missing_noise_file_fails(tmp_path, monkeypatch):
         noise.main()
 
 
+def write_raw(path, frequency, vectors):
+    names = ["frequency"] + list(vectors)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tdensity" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, value in enumerate(frequency):
+        lines.append(f" {point}\t{value:.9e}")
+        lines += [f"\t{vectors[name][point]:.9e}" for name in vectors]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_raw_vectors_read_back(tmp_path):
+    frequency = np.array([1.0, 10.0, 20.0])
+    write_raw(tmp_path / "n.raw", frequency, {"inoise_spectrum": np.array([1e-12, 2e-12, 3e-12])})
+    vectors = noise.read_raw(tmp_path / "n.raw")
+    assert list(vectors["frequency"]) == [1.0, 10.0, 20.0]
+    assert vectors["inoise_spectrum"][2] == pytest.approx(3e-12)
+
+
+def test_truncated_raw_fails(tmp_path):
+    write_raw(tmp_path / "n.raw", np.array([1.0, 20.0]), {"inoise_spectrum": np.array([1e-12, 2e-12])})
+    text = (tmp_path / "n.raw").read_text().splitlines()
+    (tmp_path / "n.raw").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="numbers"):
+        noise.read_raw(tmp_path / "n.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    write_raw(tmp_path / "n.raw", np.array([1.0, 20.0]), {"inoise_spectrum": np.array([1e-12, 2e-12])})
+    (tmp_path / "n.raw").write_text((tmp_path / "n.raw").read_text().replace("2.000000000e-12", "2.0e-1x"))
+    with pytest.raises(MeasureError, match="unreadable"):
+        noise.read_raw(tmp_path / "n.raw")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        noise.read_raw(tmp_path / "n.raw")
+
+
+def test_device_totals_leave_out_their_parts():
+    vectors = {name: np.ones(2) for name in ("onoise_spectrum", "onoise_rctp", "onoise_rctp_thermal",
+                                               "onoise_n.xcm.xcore.xmpo_p.xs1.nsg13_lv_pmos",
+                                               "onoise_n.xcm.xcore.xmpo_p.xs1.nsg13_lv_pmos_flicker")}
+    assert sorted(noise.device_totals(vectors)) == ["n.xcm.xcore.xmpo_p.xs1.nsg13_lv_pmos", "rctp"]
+
+
+@pytest.mark.parametrize("device, block", [("rctp", "electrodes"), ("rdc_p", "bench"),
+                                           ("n.xdac.x12.nsg13_lv_nmos", "idac"),
+                                           ("n.xbias.xmn0.xs1.nsg13_lv_nmos", "bias"),
+                                           ("n.xcm.xcore.xmno_n.xs3.nsg13_lv_nmos", "cmloop_out"),
+                                           ("n.xcm.xcore.xma1.nsg13_lv_pmos", "cmloop"),
+                                           ("n.xint.xota.x3.nsg13_lv_pmos", "integrator")])
+def test_devices_are_grouped_by_block(device, block):
+    assert noise.block_of(device) == block
+
+
+def test_block_shares_are_referred_to_the_input():
+    frequency = np.linspace(1, 20, 20)
+    gain = np.full(20, 1e6)
+    vectors = {"frequency": frequency,
+               "onoise_spectrum": np.full(20, 5e-6), "inoise_spectrum": np.full(20, 5e-6) / gain,
+               "onoise_n.xdac.x1.nsg13_lv_nmos": np.full(20, 3e-6),
+               "onoise_n.xdac.x2.nsg13_lv_nmos": np.zeros(20),
+               "onoise_n.xbias.x1.nsg13_lv_nmos": np.full(20, 4e-6)}
+    blocks, devices = noise.contributions(vectors)
+    assert blocks["idac"] == pytest.approx(3e-12)
+    assert blocks["bias"] == pytest.approx(4e-12)
+    assert devices["n.xbias.x1.nsg13_lv_nmos"] == pytest.approx(4e-12)
+
+
+def test_noise_without_device_parts_fails(tmp_path, monkeypatch):
+    frequency = np.linspace(1, 20, 20)
+    rows = ["frequency psd"] + [f"{f:.9e} 1e-24" for f in frequency]
+    (tmp_path / "noise.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="noise_parts.raw: file missing"):
+        noise.main()
+
+
+def test_contributions_without_totals_fail():
+    with pytest.raises(MeasureError, match="onoise_spectrum"):
+        noise.contributions({"frequency": np.ones(2), "inoise_spectrum": np.ones(2)})
+
+
 # Codes and transfer error
 
 def eprint_table(rows):
