@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import os
 import statistics
 import subprocess
 import sys
@@ -138,8 +139,11 @@ def spread(values):
     return len(values), statistics.fmean(values), statistics.stdev(values), worst
 
 
+JOBS = os.environ.get("TARGET_JOBS", "2")
+
+
 def run_signoff(config_path, benches, out, extra=()):
-    command = ["signoff", "sim", "-j", "2", str(config_path), *benches, "--out", str(out), *extra]
+    command = ["signoff", "sim", "-j", JOBS, str(config_path), *benches, "--out", str(out), *extra]
     print("targets: " + " ".join(command), flush=True)
     result = subprocess.run(command)
     if result.returncode != 0:

@@ -150,14 +150,21 @@ corners, the transfer bench's waveforms at tt and the ideal loop at inputs other
        them the output devices whose flicker and mismatch reach the inputs. A chained version had been reverted
        because the noise bench's operating point failed at ss.
      - serious
-     - CMLOOP_C2_FIX
-     - CMLOOP_C2_COVER
+     - The long devices are chains of segments of at most 10 um (14 x 7.2/10 sinks, 8 x 16/8 sources, chained
+       bias). The noise bench balances the held-on DAC with currents on both electrodes, so no large bench source
+       sits in its DC path, and it stops without a figure when its operating point is off.
+     - input_noise and input_cm_phase_margin at tt, ss and ff, and ``make crossed`` at eight crossed
+       corners.
    * - C3
      - The common-mode loop's first-stage load had 82 mV across it at ff, 70 C, against about 124 mV of
        saturation voltage, so the first stage lost about 15 dB.
      - moderate
-     - CMLOOP_C3_FIX
-     - CMLOOP_C3_COVER
+     - XMN5 is 13 units of 0.4/10 and its replica one unit, at the same current per unit, and XMN3 and XMN4
+       are 1.2/2, so n1 sits higher. The second stage takes its gate bias from a line of its own, because
+       gate-drain leakage from XMP6 into the shared line made the loop read positive feedback below a few Hz at
+       70 C.
+     - input_cm_loop prints the first stage's gain (stage1_gain_db) and XMN4's headroom (mn4_headroom_mv) at
+       every corner.
    * - C4
      - The integrator's output common mode was 22.6 mV off at ff, because DIBL put the CMFB tail 10 to 37 %
        above its ratio.
@@ -170,7 +177,8 @@ corners, the transfer bench's waveforms at tt and the ideal loop at inputs other
      - moderate
      - Every loop bench includes the shared electrode fragment, which carries a second-electrode current that a
        bench can set. input_cm_loop holds the integrator's sense node with a .nodeset.
-     - CMLOOP_C5_COVER
+     - input_cm_phase_margin at tt, ss and ff, lowest of -100, 0 and +100 nA. The old ss margins had been
+       taken with the integrator in a wrong state (rshunt held its outputs at 1.05 V).
    * - C6
      - The channel benches drove the modulator's logic pins from XSPICE bridges with zero impedance and 1 ns
        edges, and q drove nothing.
