@@ -1,5 +1,8 @@
 * input common-mode loop gain
 .include ip/cmloop.spice
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
 .include ip/integrator.spice
 .include benches/include/electrodes.spice
 .param iin=0

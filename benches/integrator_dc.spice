@@ -1,4 +1,7 @@
 integrator dc gain, output swing and supply current
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
 .include ip/integrator.spice
 * Tight tolerance, because the input difference is a few microvolts.
 .option method=gear reltol=1e-5

@@ -1,5 +1,7 @@
 integrator differential loop gain and electrode pole
-.include ip/integrator.spice
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
 .include benches/include/electrodes.spice
 .param iin=0
 * The CMFB sense node is held by pseudo-resistors of hundreds of gigaohms at

@@ -1,5 +1,8 @@
 noise bench
 .include ip/bias.spice
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
 .include ip/integrator.spice
 .include ip/cmloop.spice
 .include ip/idac.spice
@@ -39,6 +42,13 @@ Cw_in_n in_n 0 60f
 * set near the output common mode and the inputs near their target. An abstol of 1e-13 lets the
 * source stepping finish at 0 C, where 1e-14 falls back to a transient operating point.
 .nodeset v(xint.vcms)={vdd/2} v(in_p)=0.35 v(in_n)=0.35
+
+* DC paths beside the CMFB's pseudo-resistors
+* At the slow corner the pseudo-resistors are far above 10 GOhm, and the extracted core's operating point then
+* failed every stepping method. These noiseless paths keep the sense node at the output mean, where the
+* pseudo-resistors put it anyway, and a differential signal cancels there.
+Rsense_p outp xint.vcms 10g noisy=0
+Rsense_n outn xint.vcms 10g noisy=0
 .option abstol=1e-13
 
 .control

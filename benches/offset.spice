@@ -1,5 +1,8 @@
 input offset current bench
 .include ip/bias.spice
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
 .include ip/integrator.spice
 .include ip/cmloop.spice
 .include ip/idac.spice

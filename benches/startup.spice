@@ -1,6 +1,10 @@
 camdelta startup: supply ramp with the electrodes charged the wrong way
 
 .param iin=0
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
+.include ip/integrator.spice
 .include ip/modulator.spice
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice

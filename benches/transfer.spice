@@ -3,6 +3,10 @@ camdelta transfer: whole channel with the logic through d_cosim
 .param iin=55n cycles=33
 * run length, to the end of the last cycle after the reset opens at 40 us
 .csparam tstop={cycles*100u + 40u}
+.include ip/integrator_ota.spice
+.include ip/integrator_cint.spice
+.include ip/integrator_reset.spice
+.include ip/integrator.spice
 .include ip/modulator.spice
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice

@@ -207,3 +207,16 @@ Hz, -180 degrees at 1 mHz), while the margin at crossover was 77 degrees. The ga
 source XMP6, about 10 pS, carried the amp swing into the shared bias line ib, which sets Iq and the tails, and that
 path around the break point set a floor under the voltage return ratio. XMP6 and the zero resistor's replica now
 take their gate bias from their own line through a 50 nA NMOS mirror, which adds about 120 nA.
+
+Noise bench operating point on the extracted core at the slow corner
+--------------------------------------------------------------------
+
+With the drawn OTA and DAC extracted, the noise bench's operating point at the slow corner (1.08 V, 0 C) failed
+gmin and source stepping, and the transient fallback left the outputs 135 mV apart and their common mode 103 mV
+low, so the deck's own check stopped it without a figure. More stepping iterations made it worse, and an
+operating point taken first with the reset closed did not carry over to the open one. The CMFB sense node is held
+only by pseudo-resistors of far more than 10 GOhm at 0 C. Two noiseless 10 GOhm bench resistors from the
+outputs to the sense node now give it a DC path at the output mean, where the pseudo-resistors put it anyway,
+and the operating point converges by source stepping at every corner with the same noise as on the schematic
+(1.521, 1.571 and 1.445 pA/rtHz at tt, ss and ff). A single resistor from the sense node to vocm was tried first
+and pinned the sense node, which opened the CMFB loop at DC and left the output common mode 61 mV low.
