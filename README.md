@@ -24,30 +24,92 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), made by the CI run
-of these circuits on a clean clone (`bash .ci/run`, which runs `signoff run signoff/camdelta.toml`). Corners are
-tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives).
+Every figure in this table comes from the CI run on a clean clone (`bash .ci/run`, which runs `signoff run` on
+both configurations in `signoff/`), unless its column names another run. The integrator's OTA, its capacitors
+and reset switch, and the DAC are drawn and extracted (capacitance only). The bias block, the input common-mode
+loop and the comparator stay schematics with estimated wire loads. Corners are tt (1.2 V, 27 C), ss (1.08 V,
+0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives).
 
-| row | limit | tt | ss | ff | status |
+| row | limit | tt | ss | ff | schematic | status |
+|---|---|---|---|---|---|---|
+RESULT_ROWS
+
+SCHEMATIC_NOTE
+
+## Layout of the core
+
+The core is drawn by one KLayout script (`make layout`) from the kit's PCells, and signoff checks it with the
+kit's DRC deck, LVS and a capacitance extraction in `signoff/camdelta_core.toml`. Its two locked rows and the
+boost-loop row are held on the extracted cells there, and its planted fault (a strap that joins the DAC's N unit
+stack to the reference stack's track) is caught by LVS.
+
+| cell | devices and matching | area (um2) | picture |
+|---|---|---|---|
+| integrator_ota | input pair in 2 x 10/1 units interleaved ABBA with dummies at both ends, folding sinks in 5 x 2/2 units alternated with dummies, CMFB pair and both boost pairs in common centroid, a guard ring around each row | AREA_OTA | [png](doc/layout/integrator_ota.png) |
+| integrator_cint | eight 6.25 pF cap_cmim units in one row, ABBABAAB | AREA_CINT | [png](doc/layout/integrator_cint.png) |
+| integrator_reset | seven small devices in an nmos and a pmos row | AREA_RESET | [png](doc/layout/integrator_reset.png) |
+| idac | N reference and unit stacks interleaved segment by segment, P reference and unit split into single fingers in ABBA order with dummies, each rppd in two halves placed R0 R1 R1 R0, PMOS cascodes in wells of their own, guard rings | AREA_IDAC | [png](doc/layout/idac.png) |
+
+The areas are signoff's CELL.area_um2 from the CI run. `doc/layout/README.rst` describes the drawing.
+
+## Corners and mismatch
+
+Each block's short benches were run once, outside CI, at crossed corners with `make crossed` (on the extracted
+core), which holds them to the rows of those benches. The locked corners are unchanged.
+
+| case | CMFB margin (deg) | input CM margin, lowest (deg) | boost margin (deg) | tau (us) | DC gain (dB) | swing per side (V) | DAC gain error (%) | DAC charge error (% FS) | noise (pA/rtHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C, wcs | 84.2 | 65.3 | 75.6 | 14.96 | 88.1 | 0.307 | -0.12 | 0.11 | 1.571 |
+| ss, 1.08 V, 70 C, wcs | 84.6 | 68.7 | 77.1 | 18.40 | 83.3 | 0.292 | -0.08 | 0.07 | 1.489 |
+| ff, 1.08 V, 70 C, bcs | 81.7 | 68.5 | 80.0 | 18.33 | 77.1 | 0.326 | -0.25 | 0.23 | 1.443 |
+| ff, 1.32 V, 0 C, bcs | 80.5 | 70.8 | 75.3 | 14.61 | 90.8 | 0.434 | -0.69 | 0.62 | 1.535 |
+| sf, 1.2 V, 27 C | 82.6 | 76.1 | 76.1 | 16.05 | 86.6 | 0.367 | -0.19 | 0.17 | 1.536 |
+| fs, 1.2 V, 27 C | 83.2 | 76.7 | 76.0 | 16.11 | 88.3 | 0.362 | -0.44 | 0.39 | 1.507 |
+| ss, 1.08 V, 0 C, bcs | 82.7 | 64.8 | 75.3 | 14.98 | 88.2 | 0.305 | -0.12 | 0.11 | no operating point (1.614 with output nodesets) |
+| ff, 1.32 V, 70 C, wcs | 83.1 | 70.5 | 79.9 | 18.04 | 78.5 | 0.440 | +0.02 | 0.01 | 1.405 |
+
+Every row holds at every crossed corner, and the integrator's loop margin is 93.3 to 94.2 degrees throughout.
+Two figures of the plan's budgets are missed, and neither is a row. The integrator's linear swing at ss, 1.08 V
+and 70 C is 0.292 V per side against the planned 0.3 V; the peak swing of a conversion at +55 nA is 0.42 V
+differential, 0.21 V per side. The DAC's systematic gain error is -0.69 % at ff, 1.32 V and 0 C and -0.44 % at
+fs, against the planned 0.3 %; the DAC charge error row, which the specification takes at the slow corner, is met
+there with room. At the first run of `make crossed` the noise bench had no operating point at the two slow and
+cold cases (see `doc/failures.rst`); its figures above are from the rerun after the fix
+(`python3 benches/targets.py crossed --bench noise`). At ss with bcs passives it still finds none, and the deck
+stops without a figure. With nodesets on the outputs as well it converges there (1.614 pA/rtHz) but no longer at
+the locked ss corner, so the bench's operating point is not yet robust by construction.
+
+Fixed-seed mismatch spreads, recorded outside CI on the extracted core:
+
+| figure | run | samples | mean | sigma | worst |
 |---|---|---|---|---|---|
-| DC transfer error at +55 and -30 nA (transfer_typical, transfer_error) | <= 2 % FS | 0.21 | 0.21 | 0.21 | met on the schematic |
-| worst DAC charge error, codes +7 and -5, 40 mismatch samples (dac_charge_error) | <= 1.5 % FS | | 0.94 (0 and 70 C) | | met on the schematic; the extracted core is not drawn yet |
-| extra charge per DAC pulse, either sign, 40 samples (dac_charge) | <= 8 fC (plan) | | 0.42 | | met |
-| input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | <= 3 pA/rtHz | 1.52 | 1.56 | 1.44 | met |
-| output common-mode loop phase margin (ota_cmfb_phase_margin) | >= 55 deg | 90.2 | 90.3 | 90.0 | met |
-| input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | >= 55 deg | 78.9 | 81.9 | 69.8 | met |
-| integrator loop phase margin with the electrode (integrator_phase_margin) | >= 55 deg | 94.0 | 94.3 | 93.7 | met |
-| electrode pole tau (integrator_loop) | <= 20 us (plan) | 16.0 | 14.9 | 18.0 | met |
-| input settled within 10 mV after a 100 us supply ramp (startup_time) | <= 2 ms | | 0.61 | | met |
-| total power at 1.2 V (total_power) | <= 22 uW | 9.7 analog only | | | open: the logic's routed power is not built yet |
-| SNDR, model agreement, SQNR advantage | 66 dB, 1 % FS | | | | open: the model is not built yet |
-| logic bench, reset test, flow and slack rows | 0 | | | | open: not built yet |
+| input offset current at tt (nA) | `make input-offset` | 40 | -0.038 | 0.229 | -0.564 |
+| comparator offset at ss (mV) | `make comparator-offset` | 38 of 40 | 0.28 | 1.54 | 4.0 |
+| comparator offset at ff (mV) | `make comparator-offset` | 40 | 0.74 | 2.05 | 5.9 |
 
-The peak integrator swing during the transfer run is 0.46 V differential (ff, +55 nA). The planted fault (the N
-unit's steering swapped) is caught by transfer_typical. The whole CI run took 15 minutes on 8 cores, 11.4 of them
-in the row benches and 3.4 in the planted fault. The verdict is SIGNOFF OPEN, not PASS: every row that fails is a
-part that is not built yet, and each stands in
-`signoff/pending` with its reason.
+Two of the comparator's 40 samples at ss (26 and 37) stopped with "timestep too small" on its bias input during
+the offset ramp, so `make comparator-offset` ends with an error and their offsets are missing from the figures.
+The integrator's output common mode spreads by -30 to +27 mV (sigma 12.9 mV) over the same 40 samples of the
+input offset bench.
+
+## Acquisition from reset
+
+The predictor moves by one code per sample, so a large input needs several samples after reset before the
+24-sample mean is right. The ideal loop (`make acquisition`, electrode pole 16 us) gives the number of samples
+after reset from which every later mean of 24 codes is within 2 nA of the input, the error of the specified 8 + 24
+window, and the peak differential charge on Cint, as a voltage.
+
+| input (nA) | samples | 8 + 24 error (nA) | peak swing (V) |
+|---|---|---|---|
+| +-10 to +-40 | 0 | 0.21 to 1.25 | 0.10 to 0.24 |
+| +-50 | 11 | 1.04 | 0.36 |
+| +-60 | 8 | 1.46 | 0.53 |
+| +-70 | 17 | 3.96 | 0.72 |
+| +-80 | 28 | 8.54 | 0.94 |
+| +-90 | 29 | 12.08 | 1.20 |
+| +-100 | 30 | 14.06 | 1.48 |
+
+ACQUISITION_TRANSISTORS
 
 ## Using the channel
 
@@ -88,42 +150,53 @@ Overflow marks samples outside the steady range of s. The ideal loop with the el
 settles at +-100 nA into a cycle that reaches +-10, so overflow is set only beyond that. It is set for inputs
 from about 110 nA on, and during step transients from reset.
 
-A full-scale step from reset is still off by about 14 nA after 8 samples, because the predictor moves by one
-code per sample, and an input beyond +-175 nA winds charge onto the electrode that takes about 100 samples to
-recover. Both are figures of the plan and have not yet been recorded on this design.
+A full-scale step from reset is still off by 14 nA over the 8 + 24 window (see Acquisition from reset). An
+input beyond +-175 nA winds charge onto the electrode that the plan expects to take about 100 samples to recover;
+that figure has not been recorded on this design yet.
 
 ## Building and checking
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus co-simulation
-library (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Verilator, Python 3 with the packages in `requirements.txt`,
-and `signoff`, the sign-off command that this project needs. `signoff` judges every figure against the locked
-limits in `signoff/camdelta.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`.
+library (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Verilator, KLayout's Python module in `$PYTHON_EXE` (the
+layout script runs there), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command
+that this project needs. `signoff` checks the drawn core (DRC, LVS, extraction) and judges every figure against
+the locked limits in `signoff/camdelta_core.limits.toml` and `signoff/camdelta.limits.toml`. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and runs one conversion of +55 nA and -30 nA at the typical corner, then prints the codes and the transfer error |
-| `make check` | builds the logic, lints it, runs the Python and logic tests, and runs `signoff run signoff/camdelta.toml` whole |
+| `make` | installs the pinned Python packages, builds the logic and the core's layout, and runs one conversion of +55 nA and -30 nA at the typical corner, then prints the codes and the transfer error |
+| `make check` | the same builds, then lints the logic, runs the Python and logic tests, and runs `signoff run` on `signoff/camdelta_core.toml` and `signoff/camdelta.toml` whole |
+| `make layout` | draws the core's four leaf cells into `build/layout` |
+| `make layout-png` | renews the pictures in `doc/layout` |
 | `make ideal-loop` | prints the ideal loop's share of the DC transfer error over the electrode pole, DAC gain and comparator offset |
+| `make acquisition` | prints the ideal loop's acquisition table and runs +-100 nA from reset at ss for 80 cycles on transistors |
+| `make transfer-schematic` | runs the transfer rows on the schematics at tt, ss and ff |
+| `make crossed` | runs the block benches at eight crossed corners |
+| `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
-`.ci/run` installs the pinned Python packages, checks that every tool is there, runs `make check` and prints
-`signoff/pending`.
+The last five are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs `make check` and
+prints `signoff/pending`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit file per analog block, and `modulator.spice`, which wires them |
+| `ip/` | one SPICE subcircuit file per analog block or drawn leaf, `integrator.spice`, which joins the integrator's leaves, and `modulator.spice`, which wires the blocks |
 | `rtl/` | the channel logic in SystemVerilog (`camdelta_logic` with sequencer, predictor and PWM) |
-| `benches/` | ngspice decks for every row, block benches, shared electrode and logic fragments, and the power command |
+| `benches/` | ngspice decks for every row, block benches, shared electrode and logic fragments, the power command and the recorded targets' runner |
 | `measure/` | Python measurements that the decks leave to a script: codes and transfer error, loop margin, band noise |
-| `model/` | the ideal loop used for the algorithm's share of the transfer error |
-| `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the list of open items |
+| `model/` | the ideal loop used for the algorithm's share of the transfer error and for acquisition |
+| `layout/` | the KLayout script that draws the core, one module per leaf cell, and the picture writer |
+| `signoff/` | the channel's and the core's sign-off configurations, the locked limits (copies, never edited) and the list of open items |
 | `tests/` | Python tests of the measurements, the ideal loop and the logic, and the planted faults |
-| `doc/` | the design review table and the design failures met on the way |
+| `doc/` | the design review table, the design failures met on the way, and the layout pictures |
 
 ## Status
 
-This is the first cut of the whole channel: every analog block is a schematic with estimated wire loads, and no
-block is drawn yet. The real-number model, the logic's self-checking bench and reset test, the OpenROAD flow, the
-layout of the core and three more planted faults are still to come, and each stands in `signoff/pending`.
+Every analog block is transistors at every corner, and the core (the integrator's OTA, capacitors and reset, and
+the DAC) is drawn, DRC and LVS clean and extracted, with every transistor row run on the extracted core. The
+real-number model, the logic's self-checking bench and reset test, the OpenROAD flow with the logic's power, two
+more planted faults (a circuit fault that moves a model figure and a logic fault) and the step and overload
+target are still to come, and each stands in `signoff/pending`.
