@@ -47,7 +47,7 @@ Vneg neg 0 PWL(0 0 316.25u 0 316.251u {vdd} 347.5u {vdd} 347.501u 0
 .control
 set num_threads=1
 save i(vprobe_outp) i(vprobe_outn) v(outp) v(outn) v(in_p) v(in_n)
-tran 5n 610u 0 100n
+tran 5n 610u 0 1u
 
 * returned charge per cycle
 let iret = -(i(vprobe_outp) - i(vprobe_outn))
@@ -69,8 +69,8 @@ let e_p1 = (q_p1 - 7 * 1.25p) / 10p * 100
 let e_p2 = (q_p2 - 7 * 1.25p) / 10p * 100
 let e_n1 = (q_n1 + 5 * 1.25p) / 10p * 100
 let e_n2 = (q_n2 + 5 * 1.25p) / 10p * 100
-let error_pos = abs(e_p1) > abs(e_p2) ? e_p1 : e_p2
-let error_neg = abs(e_n1) > abs(e_n2) ? e_n1 : e_n2
+let error_pos = abs(e_p1) gt abs(e_p2) ? e_p1 : e_p2
+let error_neg = abs(e_n1) gt abs(e_n2) ? e_n1 : e_n2
 
 * gain from the mid-pulse currents, per-pulse charge is what is left
 let gain_err_pct = ((isum_pos + isum_neg) / 2 / 200n - 1) * 100

@@ -220,3 +220,20 @@ outputs to the sense node now give it a DC path at the output mean, where the ps
 and the operating point converges by source stepping at every corner with the same noise as on the schematic
 (1.521, 1.571 and 1.445 pA/rtHz at tt, ss and ff). A single resistor from the sense node to vocm was tried first
 and pinned the sense node, which opened the CMFB loop at DC and left the output common mode 61 mV low.
+
+Worse of two cycles never compared in dac_charge
+------------------------------------------------
+
+The dac_charge bench meant to report the worse of the two measured cycles of each code, but its comparison was
+written with ">", which ngspice's control language takes as output redirection. The line wrote a file named after
+the second cycle's value and always reported the first cycle. The two cycles of a code differ by less than 0.001
+% FS, so no figure moved visibly. The comparison now uses "gt", which picks the larger magnitude in either order.
+
+dac_charge run time on the extracted core
+-----------------------------------------
+
+With the core extracted, one dac_charge run took 95 s of CPU, because each of its 6664 time points solves the
+extracted DAC and integrator with the chained common-mode loop, about 15 ms a point, so the row's 80 runs alone
+would have used about 130 of CI's 200 CPU minutes. A maximum step of 1 us instead of 100 ns leaves the step
+control to the switching edges and cuts a run to 1231 points and 43 s, and moves the figures by at most 0.0002 %
+FS (charge error) and 0.006 fC (per-pulse charge) at ss, 0 C.
