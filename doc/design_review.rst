@@ -192,9 +192,10 @@ corners, the transfer bench's waveforms at tt and the ideal loop at inputs other
      - moderate
      - No change to the loop. Acquisition against input is stated in the README, and recovery from the
        overload is shown on transistors.
-     - ``make acquisition``: the ideal loop's table, and +-100 nA from reset at ss for 80 cycles on the extracted
-       core. The transistor codes equal the ideal loop's for 39 samples, the integrator peaks at 1.02 V
-       differential and the last 24 codes read exactly +-8.
+     - ``make acquisition``: the ideal loop's table, and +-100 nA from reset at ss for 80 cycles on transistors
+       (its recorded run was on the schematics with estimated wire loads, before the core was drawn). The
+       transistor codes equal the ideal loop's for 39 samples, the integrator peaks at 1.02 V differential and
+       the last 24 codes read exactly +-8.
    * - C8
      - ``make`` needed the pinned Python packages installed by hand first.
      - minor

@@ -32,9 +32,28 @@ loop and the comparator stay schematics with estimated wire loads. Corners are t
 
 | row | limit | tt | ss | ff | schematic | status |
 |---|---|---|---|---|---|---|
-RESULT_ROWS
+| DC transfer error at +55 and -30 nA (transfer_typical, transfer_error) | at most 2 % FS | 0.21 | 0.21 | 0.21 | 0.21 at tt, ss and ff | met |
+| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | DAC_SS | | 0.94 (first cut's CI run) | met |
+| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | QPULSE | | 0.42 (first cut's CI run) | met |
+| DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.24 | 0.11 | 0.03 | | met |
+| input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.52 | 1.57 | 1.45 | | met |
+| output common-mode loop phase margin (ota_cmfb_phase_margin, both configurations) | at least 55 deg | 83.0 | 84.2 | 81.3 | | met |
+| input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | at least 55 deg | 76.9 | 65.3 | 67.3 | | met |
+| integrator loop phase margin with the electrode (integrator_phase_margin) | at least 55 deg | 93.8 | 94.1 | 93.4 | | met |
+| gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 75.9 | 75.6 | 79.8 | | met |
+| input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.22 | | | met |
+| total power at 1.2 V (total_power) | at most 22 uW | 9.89 analog only | | | | open: the logic's routed power is not built yet |
+| SNDR, model agreement, SQNR advantage | 66 dB, 1 % FS | | | | | open: the model is not built yet |
+| logic bench, reset test, flow and slack rows | 0 | | | | | open: not built yet |
 
-SCHEMATIC_NOTE
+The schematic column is from `make transfer-schematic` (the transfer bench with every block as its schematic, the
+drawn cells without their estimated wire loads) for the transfer row, and from the first cut's CI run (every
+block a schematic with estimated wire loads) for the DAC rows. The electrode pole is 16.1, 15.0 and 18.1 us at
+tt, ss and ff (integrator_loop, plan: at most 20 us), and the peak integrator swing during the transfer run is
+0.46 V differential (ff, +55 nA). The planted faults are caught: the common-mode loop's Miller plate returned to
+the wrong node by input_cm_phase_margin, and the DAC's N unit strapped to the reference stack's track by the
+core's LVS. The verdict of the channel's configuration is SIGNOFF OPEN, not PASS: every row that fails is a part
+that is not built yet, and each stands in `signoff/pending`. The core's configuration ends SIGNOFF PASS.
 
 ## Layout of the core
 
@@ -45,10 +64,10 @@ stack to the reference stack's track) is caught by LVS.
 
 | cell | devices and matching | area (um2) | picture |
 |---|---|---|---|
-| integrator_ota | input pair in 2 x 10/1 units interleaved ABBA with dummies at both ends, folding sinks in 5 x 2/2 units alternated with dummies, CMFB pair and both boost pairs in common centroid, a guard ring around each row | AREA_OTA | [png](doc/layout/integrator_ota.png) |
-| integrator_cint | eight 6.25 pF cap_cmim units in one row, ABBABAAB | AREA_CINT | [png](doc/layout/integrator_cint.png) |
-| integrator_reset | seven small devices in an nmos and a pmos row | AREA_RESET | [png](doc/layout/integrator_reset.png) |
-| idac | N reference and unit stacks interleaved segment by segment, P reference and unit split into single fingers in ABBA order with dummies, each rppd in two halves placed R0 R1 R1 R0, PMOS cascodes in wells of their own, guard rings | AREA_IDAC | [png](doc/layout/idac.png) |
+| integrator_ota | input pair in 2 x 10/1 units interleaved ABBA with dummies at both ends, folding sinks in 5 x 2/2 units alternated with dummies, CMFB pair and both boost pairs in common centroid, a guard ring around each row | 33127 | [png](doc/layout/integrator_ota.png) |
+| integrator_cint | eight 6.25 pF cap_cmim units in one row, ABBABAAB | 45264 | [png](doc/layout/integrator_cint.png) |
+| integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
+| idac | N reference and unit stacks interleaved segment by segment, P reference and unit split into single fingers in ABBA order with dummies, each rppd in two halves placed R0 R1 R1 R0, PMOS cascodes in wells of their own, guard rings | 47032 | [png](doc/layout/idac.png) |
 
 The areas are signoff's CELL.area_um2 from the CI run. `doc/layout/README.rst` describes the drawing.
 
@@ -109,7 +128,13 @@ window, and the peak differential charge on Cint, as a voltage.
 | +-90 | 29 | 12.08 | 1.20 |
 | +-100 | 30 | 14.06 | 1.48 |
 
-ACQUISITION_TRANSISTORS
+On transistors, `make acquisition` runs +-100 nA from reset at ss for 80 cycles. Its recorded run was made on the
+schematics with estimated wire loads, before the core was drawn; on the extracted core the two 80-cycle runs
+exceed the transfer bench's 20-minute limit on a loaded machine and have not been recorded. The codes equal the
+ideal loop's for the first 39 samples: they climb to +-13, ring, and settle by sample 40 into a 7-8-9 cycle
+(the ideal loop's is 6 to 10). The integrator peaks at 1.02 V differential on the way, well outside its linear
+range, and recovers with no wrong operating state: the last 24 codes read exactly +-8, 0.00 % of full scale,
+where the 8 + 24 window reads 14.06 % off, as the ideal loop does.
 
 ## Using the channel
 
@@ -177,7 +202,7 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 The last five are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs `make check` and
-prints `signoff/pending`.
+prints `signoff/pending`. CI_TIME
 
 ## Repository
 
