@@ -33,8 +33,8 @@ loop and the comparator stay schematics with estimated wire loads. Corners are t
 | row | limit | tt | ss | ff | schematic | status |
 |---|---|---|---|---|---|---|
 | DC transfer error at +55 and -30 nA (transfer_typical, transfer_error) | at most 2 % FS | 0.21 | 0.21 | 0.21 | 0.21 at tt, ss and ff | met |
-| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | DAC_SS | | 0.94 (first cut's CI run) | met |
-| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | QPULSE | | 0.42 (first cut's CI run) | met |
+| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | 0.66 (0 C), 0.54 (70 C) | | 0.94 (first cut's CI run) | met |
+| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | 1.13 | | 0.42 (first cut's CI run) | met |
 | DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.24 | 0.11 | 0.03 | | met |
 | input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.52 | 1.57 | 1.45 | | met |
 | output common-mode loop phase margin (ota_cmfb_phase_margin, both configurations) | at least 55 deg | 83.0 | 84.2 | 81.3 | | met |
@@ -202,7 +202,10 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 The last five are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs `make check` and
-prints `signoff/pending`. CI_TIME
+prints `signoff/pending`. The CI run on a clean clone with an empty HOME took 35 minutes of wall time on 8
+cores and 177 minutes of CPU time (user plus sys), 31 minutes of the wall time in the channel's row benches and 3
+in the planted fault. A 2-core machine needs about 90 minutes. The transfer runs, about 13 CPU minutes each on the
+extracted core, and dac_charge's 80 mismatch runs take most of it.
 
 ## Repository
 
