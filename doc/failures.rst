@@ -237,3 +237,21 @@ extracted DAC and integrator with the chained common-mode loop, about 15 ms a po
 would have used about 130 of CI's 200 CPU minutes. A maximum step of 1 us instead of 100 ns leaves the step
 control to the switching edges and cuts a run to 1231 points and 43 s, and moves the figures by at most 0.0002 %
 FS (charge error) and 0.006 fC (per-pulse charge) at ss, 0 C.
+
+Output common mode under mismatch
+---------------------------------
+
+The first run of the input offset bench (40 mismatch samples at tt, first-cut integrator) showed the integrator's
+output common mode spread from -61 to +124 mV. In the worst sample the CMFB drove the load gate to 0.96 V, with the
+PMOS loads nearly off, and still could not pull the outputs down. The loads carry only 0.33 uA per branch, while the
+4.4 uA tail and the 2.55 uA folding sinks are mirrored 44 and 25 times from single 2/2 fingers, so a few percent
+of mirror mismatch is as large as the load current. The higher CMFB gain of the fix for the fast corner's offset
+(chained tail, cross-coupled loads) brought the spread to -30 to +27 mV (sigma 12.9 mV) on the extracted core.
+
+Channel decks without the integrator
+------------------------------------
+
+Once the configurations listed the integrator's drawn leaves instead of the integrator itself, the transfer and
+start-up decks stopped with "unknown subckt: integrator", because they included only the modulator and signoff
+no longer supplied the level that joins the leaves. The leaves now have files of their own, ip/integrator.spice
+holds only that level, and every deck that uses it includes it.
