@@ -38,13 +38,29 @@ Cells
      - nmos row, gate channel, pmos row, with substrate and well ties
      - 315
      - 21.5
+   * - integrator_ota
+     - 57 MOS and four MIM capacitors
+     - one row per device group in its own guard ring (input pair, folding sinks, bias and CMFB pair, tail,
+       pseudo-resistor pairs, PMOS loads and boost pairs), nets on horizontal buses to a vertical spine
+     - 33127
+     - 1585
    * - idac
      - 54 MOS and rppd halves
      - steering logic, N mirror and P mirror stacked, supplies and switch lines on Metal4 risers
      - 47032
      - 1261
 
-The pictures ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the cells as drawn.
+The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the
+cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from the CI run.
+
+Matching in the OTA
+-------------------
+
+The input pair is drawn as sixteen 2 x 10/1 units, interleaved ABBA, with a dummy unit tied to vdd at each end.
+The folding sinks are ten 5 x 2/2 units, alternated, with a dummy tied to vss at each end. The CMFB pair and both
+boost pairs are split into halves placed ABBA. The CMFB loop's break point (cmfb_out, load_gate) and the two
+boost loops' break points (boostn_out, boostn_gate, boostp_out, boostp_gate) are separate pins, joined in
+ip/integrator.spice.
 
 Matching in the DAC
 -------------------
