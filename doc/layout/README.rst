@@ -39,7 +39,7 @@ Cells
      - 315
      - 21.5
    * - integrator_ota
-     - 57 MOS and four MIM capacitors
+     - 53 MOS and four MIM capacitors
      - one row per device group in its own guard ring (input pair, folding sinks, bias and CMFB pair, tail,
        pseudo-resistor pairs, PMOS loads and boost pairs), nets on horizontal buses to a vertical spine
      - 33127
