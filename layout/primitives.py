@@ -427,22 +427,8 @@ class Rows:
         # drop the terminals into the channels
         self.tie_bottom = self.lower.span()[0] - 1.0
         self.tie_top = self.upper.span()[1] + 1.0
-        for device, (name, w, l, nets, gate) in zip(nmos_row, nmos_devices):
-            for strip, net in zip(device.strips, nets):
-                if net == "vss":
-                    stub(canvas, "Metal1", strip.center().x, strip.bottom, self.tie_bottom, 0.16)
-                else:
-                    self.lower.drop(net, strip.center().x, strip.bottom)
-            pad = gate_strap(canvas, device, "top")
-            self.gates.drop(gate, pad.center().x, pad.top)
-        for device, (name, w, l, nets, gate) in zip(pmos_row, pmos_devices):
-            for strip, net in zip(device.strips, nets):
-                if net == "vdd":
-                    stub(canvas, "Metal1", strip.center().x, strip.top, self.tie_top, 0.16)
-                else:
-                    self.upper.drop(net, strip.center().x, strip.top)
-            pad = gate_strap(canvas, device, "bottom")
-            self.gates.drop(gate, pad.center().x, pad.bottom)
+        self._drop(nmos_row, nmos_devices, "vss", self.tie_bottom, self.lower, "top")
+        self._drop(pmos_row, pmos_devices, "vdd", self.tie_top, self.upper, "bottom")
 
         # join channels right of the rows
         right = max(device.active.right for device in nmos_row + pmos_row)
@@ -466,6 +452,19 @@ class Rows:
         tap_strip(canvas, self.left, pmos_y - 0.5, self.left + 0.5, self.tie_top, "n")
         tap_strip(canvas, self.right - 0.5, pmos_y - 0.5, self.right, self.tie_top, "n")
         canvas.rect("NWell", self.left - 0.31, pmos_y - 0.81, self.right + 0.31, self.tie_top + 0.81)
+
+    def _drop(self, row, devices, rail, tie, channel, gate_side):
+        """Take each strip to the rail's tie or into the row's channel, and each gate into the gate channel."""
+        for device, (name, w, l, nets, gate) in zip(row, devices):
+            for strip, net in zip(device.strips, nets):
+                # the strip end away from the gates faces the row's channel and tie
+                end = strip.bottom if gate_side == "top" else strip.top
+                if net == rail:
+                    stub(self.canvas, "Metal1", strip.center().x, end, tie, 0.16)
+                else:
+                    channel.drop(net, strip.center().x, end)
+            pad = gate_strap(self.canvas, device, gate_side)
+            self.gates.drop(gate, pad.center().x, pad.top if gate_side == "top" else pad.bottom)
 
     def _row(self, kind, x, y, devices, avoid=()):
         """Place a row left to right, keeping each gate clear of the x positions in avoid."""
