@@ -6,6 +6,9 @@ CONFIG := signoff/camdelta.toml
 CORE_CONFIG := signoff/camdelta_core.toml
 TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 
+# The post logs under a run folder, sorted, with /dev/null so that grep never waits on standard input
+post_logs = $$(find $(1) -name post.log | sort) /dev/null
+
 .PHONY: all python logic conversion check test lint signoff ideal-loop acquisition transfer-schematic crossed comparator-offset input-offset layout layout-png clean
 
 all: conversion
@@ -29,7 +32,7 @@ $(LOGIC): $(LOGIC_SOURCES)
 # Convert +55 nA and -30 nA once at the typical corner
 conversion: python logic layout
 	signoff sim $(CONFIG) transfer --corner tt
-	@grep -h -e "^codes:" -e "^error_pct" -e "^iin_na" $$(find $(TRANSFER_RUNS) -name post.log | sort)
+	@grep -h -e "^codes:" -e "^error_pct" -e "^iin_na" $(call post_logs,$(TRANSFER_RUNS))
 
 check: python logic layout lint test signoff
 
@@ -49,7 +52,7 @@ ideal-loop: python
 # Acquisition from reset: the ideal loop's table, then +-100 nA on transistors at ss for 80 cycles.
 # signoff reports the transfer rows missed at +-100 nA, since they hold at +55 and -30 nA only, so its exit
 # status is ignored here and each run must still print its late window.
-ACQUISITION_LOGS = $$(find build/acquisition -name post.log | sort) /dev/null
+ACQUISITION_LOGS = $(call post_logs,build/acquisition)
 
 acquisition: python logic layout
 	python3 -m model.ideal_loop --acquisition
@@ -60,7 +63,7 @@ acquisition: python logic layout
 # The transfer rows on the schematics, for comparison with the extracted core
 transfer-schematic: python logic layout
 	signoff sim $(CONFIG) transfer --corner tt,ss,ff --schematic --out build/transfer_schematic
-	@grep -h -e "^iin_na" -e "^error_pct" $$(find build/transfer_schematic -name post.log | sort)
+	@grep -h -e "^iin_na" -e "^error_pct" $(call post_logs,build/transfer_schematic)
 
 # Block benches at the crossed corners, judged against the rows of those benches
 crossed: python logic layout

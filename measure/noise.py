@@ -102,7 +102,8 @@ def contributions(vectors, band=BAND_HZ):
         raise MeasureError("no device contributions")
     blocks = {}
     for name, psd in devices.items():
-        blocks[block_of(name)] = blocks.get(block_of(name), 0) + psd
+        block = block_of(name)
+        blocks[block] = blocks.get(block, 0) + psd
     return ({name: band_average(frequency, psd, band) for name, psd in blocks.items()},
             {name: band_average(frequency, psd, band) for name, psd in devices.items()})
 
