@@ -24,9 +24,15 @@ AGREEMENT_CYCLES = 1 + AGREEMENT_SETTLE + AGREEMENT_COUNT
 SINE_AMPLITUDE = 50e-9
 SINE_CYCLES = 17
 SEED = 1
-# the transfer deck's own tolerances first, then the block benches' tight ones, with which no channel run has been
-# seen to stop
-CHANNEL_SETTINGS = ((None, "1u"), (".option method=gear reltol=1e-4", "0.5u"))
+# (name, .option line, largest step) of the channel run's attempts, each taken only when the one before stopped with
+# "timestep too small". The first is the transfer deck's tolerances with reltol 3e-4 in place of 1e-3, for 7 % more
+# time; the second the deck's with the kit's default abstol of 1 pA; the last the block benches' tight tolerances,
+# which need about 41 CPU-minutes at tt. doc/failures.rst records where each stopped and passed.
+CHANNEL_SETTINGS = (
+    ("channel", ".option method=gear reltol=3e-4 abstol=1e-11 chgtol=1e-13", "1u"),
+    ("channel_abstol", ".option method=gear reltol=1e-3 chgtol=1e-13", "1u"),
+    ("channel_tight", ".option method=gear reltol=1e-4", "0.5u"),
+)
 
 
 class BenchError(RuntimeError):
@@ -124,14 +130,13 @@ def block_parameters(folder):
 def transistor_codes(folder):
     """Return the codes of the whole channel on transistors at +55 nA, from reset.
 
-    A run that stops with "timestep too small" is run once more at the block benches' tight tolerances with steps
-    of at most 0.5 us. The looser tolerances stopped the 105-cycle run at tt at one clock edge.
+    A run that stops with "timestep too small" is run again with the next of CHANNEL_SETTINGS; any other failure,
+    or a stop in the last of them, fails the bench.
     """
     print(f"model: transistor channel at {AGREEMENT_INPUT * 1e9:.0f} nA for {AGREEMENT_CYCLES} cycles", flush=True)
-    for attempt, (options, maxstep) in enumerate(CHANNEL_SETTINGS):
+    for attempt, (name, options, maxstep) in enumerate(CHANNEL_SETTINGS):
         text = compose("transfer", {"iin": f"{AGREEMENT_INPUT:g}", "cycles": AGREEMENT_CYCLES, "maxstep": maxstep},
                        options)
-        name = "channel" if attempt == 0 else "channel_tight"
         try:
             ngspice.run(text, folder, name)
             break
@@ -139,8 +144,9 @@ def transistor_codes(folder):
             log = (folder / f"{name}.log").read_text(errors="replace")
             if "Timestep too small" not in log or attempt == len(CHANNEL_SETTINGS) - 1:
                 raise
-            print("model: the channel run stopped with timestep too small, running it again at the block "
-                  "benches' tolerances", flush=True)
+            print(f"model: the channel run {name} stopped with timestep too small, running it again with "
+                  f"{CHANNEL_SETTINGS[attempt + 1][1]!r} and steps of at most {CHANNEL_SETTINGS[attempt + 1][2]}s",
+                  flush=True)
     check_logic_times(folder / f"{name}.log")
     _, events = transfer.read_events(folder / "codes.txt", ("code_valid",) + transfer.CODE_BITS)
     codes = transfer.decode_codes(events)
