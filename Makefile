@@ -98,15 +98,19 @@ step: python logic layout
 	python3 -m model.step $(if $(PARAMETERS),--parameters $(PARAMETERS))
 	python3 benches/targets.py step
 
-# Draw the core's leaf cells into build/layout
+# Draw the core's leaf cells into build/layout. The kit's PCell library writes and deletes a preprocessed module
+# under the temporary folder, so each copy of the project gets a folder of its own there: two copies drawing at
+# once (signoff's faults) removed each other's file.
 PYTHON_EXE ?= python3
+LAYOUT_TMP := $(abspath build/layout/tmp)
 
 layout:
-	$(PYTHON_EXE) layout/core.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/core.py
 
 # Write a picture of each drawn cell into doc/layout
 layout-png: layout
-	$(PYTHON_EXE) layout/snapshot.py
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/snapshot.py
 
 clean:
 	rm -rf build

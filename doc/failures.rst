@@ -279,9 +279,45 @@ at most against the tight tolerances (one code is 50 mV), and the codes at +55 a
 channel benches check their logs for time reversals after the reset opens and stop without a figure if one
 appears. The loose tolerances still stopped the model bench's 105-cycle run at tt with "timestep too small",
 after 7.85 ms with 1 us steps and after 4.65 ms with 0.5 us steps, each at a falling clock edge, while the 33-cycle
-transfer runs and the model bench's runs at ss and ff complete. The model bench now runs its channel once more at
-the block benches' tight tolerances (reltol 1e-4, 0.5 us steps) when it stops, which costs about 40 CPU-minutes at
-tt. That cost is also why the circuit fault aimed at model_agreement is not in CI.
+transfer runs and the model bench's runs at ss and ff complete. The model bench then ran its channel once more at
+the block benches' tight tolerances (reltol 1e-4, 0.5 us steps) when it stopped, which cost about 40 CPU-minutes at
+tt and put the bench past its 40-minute limit; the next section records how that was settled.
+
+Model bench's channel run stopped at the comparator's decision edge
+-------------------------------------------------------------------
+
+Every stop of the model bench's 105-cycle channel run fell on the falling clock edge of slot 15, where the logic
+raises the comparator's strobe and the latch decides: 7.853 ms and 4.653 ms at tt, and 6.053 ms at ss with the
+planted common-mode sink fault. From that edge the step was cut eightfold after each failed Newton solve until it
+was below 1e-17 s (1e-11 of the largest step), the last report naming node re or no cause. The cause was not found.
+These runs, each of the deck composed as the model bench composes it from the CI run's netlist at commit 0cad5a5,
+show that the stop depends on where the steps land rather than on one tolerance:
+
+- At tt, the deck's tolerances (reltol 1e-3, abstol 10 pA, chgtol 0.1 fC, 1 us steps) stopped at 7.853 ms, and
+  so did the same with gmin raised to 10 pS. Each of abstol 1 pA (952 CPU-seconds), reltol 3e-4 (1015 s),
+  method=trap (870 s), rshunt 1 TOhm and 2 ns edges on the logic's outputs completed with the same mean code,
+  4.41667.
+- With abstol 1 pA, the runs at ss and ff and the faulted runs at tt and ff completed; the faulted run at ss
+  stopped at 6.053 ms, as did the deck's tolerances and itl4 = 100 there, while reltol 3e-4 completed it
+  (1196 CPU-seconds).
+- With reltol 3e-4 (abstol 10 pA, chgtol 0.1 fC, 1 us steps), the runs at ss and ff and the faulted runs at tt and
+  ff completed as well (1032 to 1140 CPU-seconds), with the mean codes 4.41667 unfaulted at every corner and 0.854,
+  0.688 and 1.021 faulted at tt, ss and ff. The KLU solver in place of Sparse saved 4 % on a 20-cycle run, and was
+  not taken.
+
+The model bench now runs its channel at reltol 3e-4, abstol 10 pA and chgtol 0.1 fC with 1 us steps, about 7 %
+slower than the deck's own tolerances; a stop there is run again with abstol 1 pA and reltol 1e-3, and only a
+stop in that as well falls back to the tight tolerances. The bench's limit is 90 minutes, room for all three, and
+the circuit fault aimed at model_agreement is in CI.
+
+Two faults' layout builds removed each other's file
+---------------------------------------------------
+
+With the model-row fault back in CI, signoff built two faulted copies at once, each with ``make layout``, and one
+build stopped in the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'": the
+library writes that preprocessed module to the temporary folder, loads it and deletes it, so the other copy's
+build had deleted it first (CI run at commit dc6024c). ``make layout`` now gives the drawing script a temporary
+folder inside the copy's own build folder.
 
 Supply current read 8 % high at loose tolerances
 ------------------------------------------------
