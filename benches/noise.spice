@@ -49,7 +49,11 @@ Cw_in_n in_n 0 60f
 * pseudo-resistors put it anyway, and a differential signal cancels there.
 Rsense_p outp xint.vcms 10g noisy=0
 Rsense_n outn xint.vcms 10g noisy=0
-.option abstol=1e-13
+* Source stepping gets 1000 iterations a step in place of 50 (itl2), and gmin stepping is skipped (gminsteps=0): at
+* ss with bcs passives, 0 C, every stepping method ran out of iterations and the transient fallback stopped, while
+* with more iterations source stepping ends at the same state as the neighbouring corners. Gmin stepping failed at
+* every corner before source stepping converged, and with 1000 iterations a step it took minutes to fail.
+.option abstol=1e-13 itl2=1000 gminsteps=0
 
 .control
 set num_threads=1

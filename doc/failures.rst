@@ -307,8 +307,27 @@ show that the stop depends on where the steps land rather than on one tolerance:
 
 The model bench now runs its channel at reltol 3e-4, abstol 10 pA and chgtol 0.1 fC with 1 us steps, about 7 %
 slower than the deck's own tolerances; a stop there is run again with abstol 1 pA and reltol 1e-3, and only a
-stop in that as well falls back to the tight tolerances. The bench's limit is 90 minutes, room for all three, and
-the circuit fault aimed at model_agreement is in CI.
+stop in that as well falls back to the tight tolerances. The bench's limit is 90 minutes, room for all three. In
+the CI run at commit dc6024c the first settings completed at every corner, and every row of the channel was met.
+
+Each channel cycle costs about 10 CPU-seconds, 88 % of it in evaluating the devices (a 20-cycle profile: 2.8 Newton
+iterations a time point, 750 time points a sample, three quarters of them within 0.2 us after a clock edge); the
+extracted OTA, DAC and reset switch hold 361 transistors, one for each drawn finger, where their schematics hold
+104. Rerunning the model bench at three corners for the circuit fault aimed at model_agreement would add about 55
+CPU-minutes to CI's 146, so that fault runs at release only and stands in signoff/pending.
+
+Model-row fault stopped the model bench instead of failing its row
+------------------------------------------------------------------
+
+The circuit fault aimed at model_agreement instances the common-mode loop's sink on inn from the half-size bias
+chain. On its own channel run it moves the mean code at +55 nA from 4.417 to 0.854 at tt (0.688 at ss, 1.021 at
+ff), far past the 1 % FS limit. In the release run at commit 3d72feb (``signoff run signoff/camdelta.toml
+--release``) the faulted model bench never reached that run: its noise block run, which holds each input through a
+100 MOhm DC path, found the integrator saturated (outputs 1.18, 0.78 and 1.29 V apart at tt, ss and ff) and
+refused the operating point, so the bench exited without a figure, and signoff counts a row with no value as no
+catch. The refusal is right, and an input offset small enough to pass it (about 1.5 nA) is below what the agreement
+resolves. The fault stays planted, at release only, and in signoff/pending; a fault that moves a model figure
+without an input offset (the DAC's per-pulse charge or the bias noise, for sndr) is still to be made.
 
 Two faults' layout builds removed each other's file
 ---------------------------------------------------

@@ -1,10 +1,11 @@
-"""Tests of the model bench's noise fit and of the deck composition for command benches."""
+"""Tests of the model bench's noise fit, its channel run's retries and the deck composition for command benches."""
 
 import numpy as np
 import pytest
 
 from measure import ngspice
 from measure.common import MeasureError
+from model import bench
 from model.bench import fit_noise
 
 FREQUENCY = np.linspace(1, 20, 191)
@@ -109,3 +110,76 @@ def test_compose_refuses_options_for_a_deck_without_them(tmp_path):
     deck.write_text(DECK)
     with pytest.raises(MeasureError, match="option"):
         ngspice.compose(deck, "/p", "h", "n", (), options=".option reltol=1e-4")
+
+
+# Channel run and its retries
+
+class FakeChannel:
+    """Stands in for ngspice: each run name either stops with a given log or completes."""
+
+    def __init__(self, stops):
+        self.stops = stops
+        self.calls = []
+
+    def compose(self, name, parameters=None, options=None):
+        return f"{options} {parameters['maxstep']}"
+
+    def run(self, text, folder, name, needs=()):
+        self.calls.append((name, text))
+        if name in self.stops:
+            (folder / f"{name}.log").write_text(self.stops[name])
+            raise MeasureError(f"{name}: ngspice failed (exit 1)")
+        (folder / f"{name}.log").write_text("done\n")
+        return {}
+
+
+@pytest.fixture
+def channel(monkeypatch):
+    def make(stops, codes=tuple(range(105))):
+        fake = FakeChannel(stops)
+        monkeypatch.setattr(bench, "compose", fake.compose)
+        monkeypatch.setattr(bench.ngspice, "run", fake.run)
+        monkeypatch.setattr(bench, "check_logic_times", lambda log: None)
+        monkeypatch.setattr(bench.transfer, "read_events", lambda path, names: (None, None))
+        monkeypatch.setattr(bench.transfer, "decode_codes", lambda events: list(codes))
+        return fake
+    return make
+
+
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 0.00785313, timestep = 1.25e-18: cause unrecorded.\n"
+
+
+def test_channel_that_completes_runs_once(channel, tmp_path):
+    fake = channel({})
+    codes = bench.transistor_codes(tmp_path)
+    assert [name for name, _ in fake.calls] == ["channel"]
+    assert list(codes) == list(range(104))
+
+
+def test_channel_stop_is_run_again_with_the_next_settings(channel, tmp_path):
+    fake = channel({"channel": STOP})
+    bench.transistor_codes(tmp_path)
+    assert [name for name, _ in fake.calls] == ["channel", "channel_abstol"]
+    assert fake.calls[0][1] == f"{bench.CHANNEL_SETTINGS[0][1]} 1u"
+    assert fake.calls[1][1] == f"{bench.CHANNEL_SETTINGS[1][1]} 1u"
+
+
+def test_channel_that_stops_in_every_setting_fails(channel, tmp_path):
+    fake = channel({name: STOP for name, _, _ in bench.CHANNEL_SETTINGS})
+    with pytest.raises(MeasureError, match="channel_tight"):
+        bench.transistor_codes(tmp_path)
+    assert [name for name, _ in fake.calls] == ["channel", "channel_abstol", "channel_tight"]
+    assert fake.calls[2][1].endswith(" 0.5u")
+
+
+def test_channel_failure_other_than_a_stop_is_not_retried(channel, tmp_path):
+    fake = channel({"channel": "Error: unknown subckt: integrator\n"})
+    with pytest.raises(MeasureError):
+        bench.transistor_codes(tmp_path)
+    assert len(fake.calls) == 1
+
+
+def test_channel_with_too_few_codes_fails(channel, tmp_path):
+    channel({}, codes=range(103))
+    with pytest.raises(bench.BenchError, match="103 codes"):
+        bench.transistor_codes(tmp_path)
