@@ -179,6 +179,20 @@ of tt, ss and ff at 0 and 70 C and 1.08 and 1.32 V converge without the transien
 circuit before the noise analysis and stops without a figure if the inputs are more than 5 mV off 0.35 V or the
 outputs are off.
 
+Noise bench operating point at ss with bcs passives
+---------------------------------------------------
+
+After the fix above, the crossed case ss, 1.08 V, 0 C with bcs passives still found no operating point: gmin
+stepping, true gmin stepping and source stepping each failed, the node voltages went to NaN, and the transient
+fallback stopped with "timestep too small". Nodesets on the outputs as well let it converge (1.614 pA/rtHz) but
+broke the locked ss corner. Raising gmin to 10 pS, abstol to 1 pA or 10 fA, and 100 gmin and source steps did not
+help there, and abstol 1 pA found a wrong state (outputs 322 mV apart). What ran out was the iterations of each
+source step: with 1000 iterations a step (itl2) in place of 50, source stepping converges at that case to the state
+of its neighbours (1.614 pA/rtHz again), and at the locked corners the figures are unchanged (1.521, 1.571 and 1.445
+pA/rtHz). Gmin stepping failed before source stepping at every corner, and with 1000 iterations a step it took
+minutes to fail, so the deck now skips it (gminsteps=0): the runs at tt, ss, ff and this case took 46, 100, 7 and 94
+CPU-seconds.
+
 Common-mode loop bench with rshunt
 ----------------------------------
 

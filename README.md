@@ -24,7 +24,7 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit dc6024c, which runs
+Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit d1d1cc0, which runs
 `signoff run` on both configurations in `signoff/`), unless its column names another run. The integrator's OTA,
 its capacitors and reset switch, and the DAC are drawn and extracted (capacitance only). The bias block, the
 input common-mode loop and the comparator stay schematics with estimated wire loads. Corners are tt (1.2 V,
@@ -44,7 +44,7 @@ real-number model with its parameters from the model bench's own block runs at t
 | gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 75.9 | 75.6 | 79.78 | met |
 | input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2217 | | met |
 | total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.24 (9.889 + 0.3521) | | | met |
-| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 72.33 | 72.17 | 73.06 | met (stretch met) |
+| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 72.32 | 72.17 | 73.06 | met (stretch met) |
 | model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0.2604 | 0.2604 | met |
 | SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 14.36 | 13.86 | 12.49 | met (stretch) |
 | failed checks of the logic's self-checking bench (logic_failures) | 0 | 0 | | | met |
@@ -73,11 +73,8 @@ planted and runs at release only (`signoff run signoff/camdelta.toml --release`)
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
 | the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), an input offset of -11.7 nA at tt (offset bench) that the model does not carry | circuit, aimed at a model figure | not caught: in the release run at commit 3d72feb the faulted model bench stopped at its noise block run at every corner, whose operating-point check refused the saturated integrator (outputs 0.78 to 1.29 V apart), so model_agreement gave no value, which is no catch (see `signoff/pending`) |
 
-The core's configuration ends SIGNOFF PASS. The channel's last CI run printed SIGNOFF FAIL on the two model rows
-at tt alone. They were added to `signoff/pending` after that run, which has not been repeated, so the channel is
-expected to end SIGNOFF OPEN. `signoff/pending` also holds two project
-rows: the noise bench's operating point at a crossed corner outside the locked ones (see Corners and mismatch),
-and the model fault above.
+In the CI run at commit d1d1cc0 both configurations end SIGNOFF PASS, and `signoff/pending` holds one row, the
+model fault above.
 
 ## Layout of the core
 
@@ -108,7 +105,7 @@ core), which holds them to the rows of those benches. The locked corners are unc
 | ff, 1.32 V, 0 C, bcs | 80.5 | 70.8 | 75.3 | 14.61 | 90.8 | 0.434 | -0.69 | 0.62 | 1.535 |
 | sf, 1.2 V, 27 C | 82.6 | 76.1 | 76.1 | 16.05 | 86.6 | 0.367 | -0.19 | 0.17 | 1.536 |
 | fs, 1.2 V, 27 C | 83.2 | 76.7 | 76.0 | 16.11 | 88.3 | 0.362 | -0.44 | 0.39 | 1.507 |
-| ss, 1.08 V, 0 C, bcs | 82.7 | 64.8 | 75.3 | 14.98 | 88.2 | 0.305 | -0.12 | 0.11 | no operating point (1.614 with output nodesets) |
+| ss, 1.08 V, 0 C, bcs | 82.7 | 64.8 | 75.3 | 14.98 | 88.2 | 0.305 | -0.12 | 0.11 | 1.614 |
 | ff, 1.32 V, 70 C, wcs | 83.1 | 70.5 | 79.9 | 18.04 | 78.5 | 0.440 | +0.02 | 0.01 | 1.405 |
 
 Every row holds at every crossed corner, and the integrator's loop margin is 93.3 to 94.2 degrees throughout.
@@ -117,10 +114,10 @@ and 70 C is 0.292 V per side against the planned 0.3 V; the peak swing of a conv
 differential, 0.21 V per side. The DAC's systematic gain error is -0.69 % at ff, 1.32 V and 0 C and -0.44 % at
 fs, against the planned 0.3 %; the DAC charge error row, which the specification takes at the slow corner, is met
 there with room. At the first run of `make crossed` the noise bench had no operating point at the two slow and
-cold cases (see `doc/failures.rst`); its figures above are from the rerun after the fix
-(`python3 benches/targets.py crossed --bench noise`). At ss with bcs passives it still finds none, and the deck
-stops without a figure. With nodesets on the outputs as well it converges there (1.614 pA/rtHz) but no longer at
-the locked ss corner, so the bench's operating point is not yet robust by construction.
+cold cases, and after that fix still none at ss with bcs passives (see `doc/failures.rst`). Its figures above are
+from the rerun after the second fix, which gives source stepping 1000 iterations a step and skips gmin stepping
+(`python3 benches/targets.py crossed --bench noise` at commit d1d1cc0); the noise figures of the other cases are
+unchanged by it.
 
 Fixed-seed mismatch spreads, recorded outside CI on the extracted core:
 
@@ -232,9 +229,10 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
-`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 0cad5a5)
-took 53.5 minutes of wall time on 8 cores and 142 minutes of CPU time (user 141.2 plus sys 1.2), of which the
-model bench at tt, stopped at its 40-minute limit, took about 40. A 2-core machine needs about 75 minutes.
+`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit d1d1cc0)
+took 37.5 minutes of wall time on 8 cores (the aim was 30) and 143.4 minutes of CPU time (user 142.1 plus sys
+1.3). Its longest runs are the model bench's transistor channels, about 18 CPU-minutes at each corner, which run on
+after every other bench has finished. From the CPU time, a 2-core machine needs about 75 minutes.
 
 ## Repository
 
@@ -255,8 +253,8 @@ model bench at tt, stopped at its 40-minute limit, took about 40. A 2-core machi
 
 Every part of the specification is built. Every analog block is transistors at every corner, the core is drawn,
 DRC and LVS clean and extracted, and every transistor row runs on the extracted core. The real-number model takes
-its parameters from block runs at each corner and agrees with the transistors at +55 nA at ss and ff, the logic
-has its self-checking bench, reset test and routed flow with its power, and three planted faults are caught in
-CI. Open: the model bench at tt (its channel run's numerical stop and time), and the circuit fault aimed at a model
-row, which waits on the same run.
+its parameters from block runs at each corner and agrees with the transistors at +55 nA at every corner, every row
+of both locked files is met, the logic has its self-checking bench, reset test and routed flow with its power, and
+three planted faults are caught in CI. Open: a circuit fault that moves a model figure and is caught (the planted
+one stops the model bench's noise block run instead, and runs at release only for its CPU cost).
 `doc/datasheet.md` is the user guide, with its plots in `doc/plots`.

@@ -86,9 +86,11 @@ is reset. The reset opens at a slot 0, and the first decision comes at the end o
 
 ## Electrical characteristics
 
-Each figure comes from the CI run on a clean clone at commit dc6024c (`bash .ci/run`), except where its source
-names another run. The 1358 figures that its bench logs share with the earlier CI run at commit 0cad5a5, whose run
-folders the plots are drawn from, are equal in both; the model bench at tt finished only in the later run. The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
+Each figure comes from the CI run on a clean clone at commit d1d1cc0 (`bash .ci/run`), except where its source
+names another run. The plots are drawn from the run folders of the earlier CI run at commit 0cad5a5: of the 1358
+figures that both runs' bench logs print (the model bench at tt, which finished only in the later run, aside), 1345
+are equal, and the 13 that differ are the noise bench's operating point (by under 0.1 mV) and its two smallest
+noise parts (below 0.002 pA/rtHz). The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
 the lower and higher of those. "Extracted" runs have the integrator's OTA, capacitors and reset switch and the DAC
 extracted from their layout (capacitance only), with the bias block, input common-mode loop and comparator as
 schematics with estimated wire loads.
@@ -104,7 +106,7 @@ schematics with estimated wire loads.
 | DAC gain error, the same samples | -0.66 | | 0.74 | % | extracted, dac_charge |
 | input offset current, 40 mismatch samples at tt (sigma 0.229) | -0.564 | -0.038 | | nA | extracted, `make input-offset` |
 | input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.445 | 1.521 | 1.571 | pA/rtHz | extracted, input_noise |
-| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 72.17 | 72.33 | 73.06 | dB | model |
+| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 72.17 | 72.32 | 73.06 | dB | model |
 | SQNR, noise off, the same sine | 75.72 | 78.37 | 78.37 | dB | model |
 | SQNR of the single-bit loop at the same comparator rate | 61.86 | 64.01 | 65.85 | dB | model |
 | SQNR advantage over the single-bit loop | 12.49 | 14.36 | 14.36 | dB | model |
@@ -212,4 +214,3 @@ settled, and discard the first 40 samples after a full-scale step or 100 samples
   and ff). Two of the comparator's 40 samples at ss stopped with "timestep too small" and are missing from its
   figures.
 - The logic's power is taken at the typical Liberty only, so the total power is given at tt only.
-- The noise bench finds no operating point at ss with bcs passives, a crossed case outside the locked corners.
