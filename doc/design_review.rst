@@ -33,8 +33,9 @@ test comes with a later part says so.
        strobe time, free first cycle, comparator offset, OTA gain and clipping, DAC gain and per-pulse charge.
      - model_agreement: the model bench runs the channel on transistors at +55 nA for 105 cycles at each corner
        and compares the mean of 96 codes after 8 with the model's: 0 % FS at tt and 0.26 % FS at ss and ff in
-       the CI run at commit dc6024c. A planted input offset in the common-mode loop, which the model does not
-       carry, is aimed at it and runs at release only, for its CPU cost (signoff/pending, model_fault).
+       the CI runs at commits dc6024c and d1d1cc0. A planted input offset in the common-mode loop, which the
+       model does not carry, is aimed at it and runs at release only, for its CPU cost; it is not caught yet,
+       because the faulted model bench stops at its noise block run (signoff/pending, model_fault).
    * - 3
      - Mismatch of the input common-mode loop's output devices is a differential input current; small sinks at
        200 nA give a 3-sigma offset of about 4.5 % of full scale, and no row samples it.
