@@ -22,14 +22,21 @@ Xdac vdd 0 in_p in_n ref0 vdd 0 iref_p iref_n idac
 * DC path across each Cint
 * The DAC at code +8 sinks 100 nA from in_p and sources 100 nA into in_n. The full-scale
 * signal on the working electrode and -100 nA on the second electrode (Isign, set below)
-* return both, so these paths carry only the DAC's error and the step from the 0.35 V
-* input common mode to the VDD/2 output common mode. The large noiseless R keeps the OTA's
-* voltage noise (seen as vn/R) out of the figure.
+* return both, so these paths carry only the DC error (Itrim, below, cancels its differential
+* part) and the step from the 0.35 V input common mode to the VDD/2 output common mode. The
+* large noiseless R keeps the OTA's voltage noise (seen as vn/R) out of the figure.
 .param rdc=100meg
 Rdc_p in_p dcp {rdc} noisy=0
 Vdc_p outn dcp {vdd/2 - 0.35}
 Rdc_n in_n dcn {rdc} noisy=0
 Vdc_n outp dcn {vdd/2 - 0.35}
+
+* Differential DC error trim, noiseless
+* Through 100 MOhm an error of 1.5 nA already puts the outputs 300 mV apart, and a few nA saturate the
+* integrator, where the loop in operation balances any DC error. The control block measures the error
+* through 1 MOhm paths and sets this source to take it from in_p into in_n, so the noise run sits at
+* the balanced point.
+Itrim in_p in_n dc 0
 
 * comparator input and wire-load estimates
 Cload_outp outp 0 30f
@@ -58,8 +65,22 @@ Rsense_n outn xint.vcms 10g noisy=0
 .control
 set num_threads=1
 
-* balance the DAC on the second electrode, signal source as the noise input
+* measure the differential DC error through 1 MOhm paths, where up to about 100 nA stays in the integrator's range
+alterparam rdc=1meg
+reset
 alter @isign[dc]=-100n
+op
+let itrim = ((v(in_p) - v(outn)) - (v(in_n) - v(outp))) / 2 / 1meg
+let dc_error = itrim * 1e9
+echo "dc_error_na = $&dc_error"
+* kept as a variable, since the vector goes with this analysis's plot
+set itrim = $&itrim
+alterparam rdc=100meg
+reset
+
+* balance the DAC on the second electrode, cancel the measured error, signal source as the noise input
+alter @isign[dc]=-100n
+alter @itrim[dc]=$itrim
 alter @isig[acmag]=1
 op
 let cm_error = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
@@ -78,9 +99,13 @@ end
 * rebuild the circuit, so the noise analysis repeats exactly the operating point checked above
 reset
 alter @isign[dc]=-100n
+alter @itrim[dc]=$itrim
 alter @isig[acmag]=1
 noise v(outp,outn) isig lin 191 1 20 1
-setplot noise1
+* the spectrum plot, the one before the integrated noise that .noise leaves current
+echo "noise plot: $curplot"
+setplot previous
+echo "spectrum plot: $curplot"
 
 * input-referred PSD for the band average in the post script
 let psd = inoise_spectrum^2

@@ -328,10 +328,10 @@ Each channel cycle costs about 10 CPU-seconds, 88 % of it in evaluating the devi
 iterations a time point, 750 time points a sample, three quarters of them within 0.2 us after a clock edge); the
 extracted OTA, DAC and reset switch hold 361 transistors, one for each drawn finger, where their schematics hold
 104. Rerunning the model bench at three corners for the circuit fault aimed at model_agreement would add about 55
-CPU-minutes to CI's 146, so that fault runs at release only and stands in signoff/pending.
+CPU-minutes to CI's 146, so that fault runs at release only.
 
-Model-row fault stopped the model bench instead of failing its row
-------------------------------------------------------------------
+Noise bench refused any DC error over 1.5 nA, and with it the model-row fault
+----------------------------------------------------------------------------
 
 The circuit fault aimed at model_agreement instances the common-mode loop's sink on inn from the half-size bias
 chain. On its own channel run it moves the mean code at +55 nA from 4.417 to 0.854 at tt (0.688 at ss, 1.021 at
@@ -339,9 +339,22 @@ ff), far past the 1 % FS limit. In the release run at commit 3d72feb (``signoff 
 --release``) the faulted model bench never reached that run: its noise block run, which holds each input through a
 100 MOhm DC path, found the integrator saturated (outputs 1.18, 0.78 and 1.29 V apart at tt, ss and ff) and
 refused the operating point, so the bench exited without a figure, and signoff counts a row with no value as no
-catch. The refusal is right, and an input offset small enough to pass it (about 1.5 nA) is below what the agreement
-resolves. The fault stays planted, at release only, and in signoff/pending; a fault that moves a model figure
-without an input offset (the DAC's per-pulse charge or the bias noise, for sndr) is still to be made.
+catch.
+
+Cause: through 100 MOhm a differential DC error of 1.5 nA already puts the outputs 300 mV apart, the deck's limit,
+and a few nA saturate the integrator, while in operation the loop balances any DC error and the integrator stays in
+its range. The noise bench could only measure circuits whose DC error, DAC error and mismatch included, stays
+under 1.5 nA, and a mismatch sample or a later change could stop it as well.
+
+Fix: the noise deck first finds the operating point with 1 MOhm DC paths, takes the differential DC error from
+the currents in them, and sets a noiseless current source between the inputs to cancel it, then finds the checked
+operating point and runs .noise with the 100 MOhm paths as before. At tt, ss and ff the error is 0.26, 0.11 and
+-0.02 nA, the outputs are now 0.14, 0.08 and -0.03 mV apart (52.9 mV before at tt), and the noise is unchanged to
+four figures (1.521, 1.571 and 1.445 pA/rtHz); at the eight crossed corners (``make crossed``, noise alone) all
+operating points converge and the figures are those of the README's table (1.405 to 1.614 pA/rtHz). With the
+fault planted the error is -21.9, -23.0 and -21.1 nA at tt, ss and ff, the trimmed outputs are within 7.3 mV, and
+the noise reads 3.32, 3.56 and 3.02 pA/rtHz; the faulted model bench at tt (``signoff sim`` in a patched copy)
+then ran to its end and printed agreement_pct = 44.53 (transistors 0.854, model 4.417), against a 1 % FS limit.
 
 Two faults' layout builds removed each other's file
 ---------------------------------------------------
