@@ -63,18 +63,19 @@ completed at its first settings (reltol 3e-4, see `doc/failures.rst`) at every c
 14.95 and 18.07 us at tt, ss and ff (plan: at most 20 us), and the peak integrator swing during the transfer runs
 is 0.459 V differential (ff, +55 nA).
 
-Three planted faults are caught in every CI run, each in a copy of the project. A fourth, aimed at a model row, is
-planted and runs at release only (`signoff run signoff/camdelta.toml --release`), and is not caught yet:
+Four planted faults are caught, each in a copy of the project. Three run in every CI run; the fourth, aimed at a
+model row, reruns the model bench at three corners (about 55 CPU-minutes) and so runs at release only (`signoff
+run signoff/camdelta.toml --release`, release = true in its entry). The release run at commit 1c46864 ended
+SIGNOFF PASS for both configurations with all of them caught:
 
 | fault | kind | caught by |
 |---|---|---|
 | the common-mode loop's Miller plate returned to n1 instead of the zero resistor (`tests/faults/cmloop_miller_plate_to_n1.patch`) | circuit | input_cm_phase_margin |
 | the DAC's N unit strapped to the reference stack's track (`tests/faults/idac_unit_strap_to_reference.patch`) | layout | the core's LVS |
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
-| the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), an input offset of -11.7 nA at tt (offset bench) that the model does not carry | circuit, aimed at a model figure | not caught: in the release run at commit 3d72feb the faulted model bench stopped at its noise block run at every corner, whose operating-point check refused the saturated integrator (outputs 0.78 to 1.29 V apart), so model_agreement gave no value, which is no catch (see `signoff/pending`) |
+| the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396) |
 
-In the CI run at commit d1d1cc0 both configurations end SIGNOFF PASS, and `signoff/pending` holds one row, the
-model fault above.
+In the release run at commit 1c46864 both configurations end SIGNOFF PASS, and `signoff/pending` holds no row.
 
 ## Layout of the core
 
@@ -255,6 +256,6 @@ Every part of the specification is built. Every analog block is transistors at e
 DRC and LVS clean and extracted, and every transistor row runs on the extracted core. The real-number model takes
 its parameters from block runs at each corner and agrees with the transistors at +55 nA at every corner, every row
 of both locked files is met, the logic has its self-checking bench, reset test and routed flow with its power, and
-three planted faults are caught in CI. Open: a circuit fault that moves a model figure and is caught (the planted
-one stops the model bench's noise block run instead, and runs at release only for its CPU cost).
+four planted faults are caught (three in CI, the one aimed at a model row at release). `signoff/pending` is
+empty.
 `doc/datasheet.md` is the user guide, with its plots in `doc/plots`.
