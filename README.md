@@ -24,7 +24,7 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit d1d1cc0, which runs
+Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit 4735fcf, which runs
 `signoff run` on both configurations in `signoff/`), unless its column names another run. The integrator's OTA,
 its capacitors and reset switch, and the DAC are drawn and extracted (capacitance only). The bias block, the
 input common-mode loop and the comparator stay schematics with estimated wire loads. Corners are tt (1.2 V,
@@ -44,7 +44,7 @@ real-number model with its parameters from the model bench's own block runs at t
 | gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 75.9 | 75.6 | 79.78 | met |
 | input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2217 | | met |
 | total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.24 (9.889 + 0.3521) | | | met |
-| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 72.32 | 72.17 | 73.06 | met (stretch met) |
+| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 72.33 | 72.17 | 73.06 | met (stretch met) |
 | model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0.2604 | 0.2604 | met |
 | SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 14.36 | 13.86 | 12.49 | met (stretch) |
 | failed checks of the logic's self-checking bench (logic_failures) | 0 | 0 | | | met |
@@ -64,9 +64,10 @@ completed at its first settings (reltol 3e-4, see `doc/failures.rst`) at every c
 is 0.459 V differential (ff, +55 nA).
 
 Four planted faults are caught, each in a copy of the project. Three run in every CI run; the fourth, aimed at a
-model row, reruns the model bench at three corners (about 55 CPU-minutes) and so runs at release only (`signoff
-run signoff/camdelta.toml --release`, release = true in its entry). The release run at commit 1c46864 ended
-SIGNOFF PASS for both configurations with all of them caught:
+model row, reruns the model bench at three corners (about 65 CPU-minutes: 22 at tt, timed alone), which would take
+CI to about 175 of its 200 CPU-minutes, and so runs at release only (`signoff run signoff/camdelta.toml --release`,
+release = true in its entry). The release run at commit 1c46864 ended SIGNOFF PASS for both configurations with
+all of them caught:
 
 | fault | kind | caught by |
 |---|---|---|
@@ -75,7 +76,8 @@ SIGNOFF PASS for both configurations with all of them caught:
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
 | the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396) |
 
-In the release run at commit 1c46864 both configurations end SIGNOFF PASS, and `signoff/pending` holds no row.
+In the CI run at commit 4735fcf both configurations end SIGNOFF PASS, with the three faults of CI caught, and
+`signoff/pending` holds no row.
 
 ## Layout of the core
 
@@ -230,10 +232,14 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
-`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit d1d1cc0)
-took 37.5 minutes of wall time on 8 cores (the aim was 30) and 143.4 minutes of CPU time (user 142.1 plus sys
-1.3). Its longest runs are the model bench's transistor channels, about 18 CPU-minutes at each corner, which run on
-after every other bench has finished. From the CPU time, a 2-core machine needs about 75 minutes.
+`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 4735fcf)
+took 27.0 minutes of wall time on 8 cores (the aim was 30) and 107.9 minutes of CPU time (user 106.9 plus sys
+1.0). Its longest runs are the model bench's transistor channels, about 18 CPU-minutes at each corner, which
+signoff starts about 6 minutes in, after the transfer runs, and which end last. From the CPU time, a 2-core
+machine needs at least about 55 minutes. The release run at commit 1c46864 (`signoff run --release` on both
+configurations, with the model-row fault, after the build) took 61.5 minutes of wall time and 177.0 minutes of
+CPU time. The CI run before, at commit d1d1cc0 with the same benches but for the noise bench's DC trim, took 37.5
+minutes and 143.4 CPU-minutes; what the difference comes from was not looked into.
 
 ## Repository
 

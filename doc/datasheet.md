@@ -86,11 +86,13 @@ is reset. The reset opens at a slot 0, and the first decision comes at the end o
 
 ## Electrical characteristics
 
-Each figure comes from the CI run on a clean clone at commit d1d1cc0 (`bash .ci/run`), except where its source
-names another run. The plots are drawn from the run folders of the earlier CI run at commit 0cad5a5: of the 1358
-figures that both runs' bench logs print (the model bench at tt, which finished only in the later run, aside), 1345
-are equal, and the 13 that differ are the noise bench's operating point (by under 0.1 mV) and its two smallest
-noise parts (below 0.002 pA/rtHz). The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
+Each figure comes from the CI run on a clean clone at commit 4735fcf (`bash .ci/run`), except where its source
+names another run. Its row figures and the model bench's block figures equal those of the CI run at commit d1d1cc0
+but for the SNDR at tt (72.33 against 72.32 dB), after the noise bench's DC trim; its other printed figures were
+not compared. The plots are drawn from the run folders of the earlier CI run at commit 0cad5a5: of the 1358
+figures that the runs at 0cad5a5 and d1d1cc0 both print (the model bench at tt, which finished only in the later
+run, aside), 1345 are equal, and the 13 that differ are the noise bench's operating point (by under 0.1 mV) and its
+two smallest noise parts (below 0.002 pA/rtHz). The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
 the lower and higher of those. "Extracted" runs have the integrator's OTA, capacitors and reset switch and the DAC
 extracted from their layout (capacitance only), with the bias block, input common-mode loop and comparator as
 schematics with estimated wire loads.
@@ -106,7 +108,7 @@ schematics with estimated wire loads.
 | DAC gain error, the same samples | -0.66 | | 0.74 | % | extracted, dac_charge |
 | input offset current, 40 mismatch samples at tt (sigma 0.229) | -0.564 | -0.038 | | nA | extracted, `make input-offset` |
 | input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.445 | 1.521 | 1.571 | pA/rtHz | extracted, input_noise |
-| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 72.17 | 72.32 | 73.06 | dB | model |
+| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 72.17 | 72.33 | 73.06 | dB | model |
 | SQNR, noise off, the same sine | 75.72 | 78.37 | 78.37 | dB | model |
 | SQNR of the single-bit loop at the same comparator rate | 61.86 | 64.01 | 65.85 | dB | model |
 | SQNR advantage over the single-bit loop | 12.49 | 14.36 | 14.36 | dB | model |
