@@ -373,3 +373,12 @@ With the channel runs' looser tolerances the power bench read 10.65 uW for the i
 current is a train of short spikes (buffers, DAC drivers and the comparator at every edge), and its average
 depends on how finely they are resolved. The power bench keeps the tight tolerances, which cost it less than a
 minute.
+
+Listing the longest benches first did not start them first
+-----------------------------------------------------------
+
+To shorten CI's wall time, commit 4735fcf moved the model and start-up benches to the head of the channel
+configuration's bench list. In the CI run at that commit signoff still started the transfer runs first and the
+model bench about 6 minutes later, with every other bench, so the list's order does not set the start order. The
+order was kept, since it changes nothing; the run took 27.0 minutes on 8 cores (37.5 at commit d1d1cc0, whose
+order was the old one), and the difference was not traced to a cause.
