@@ -26,6 +26,8 @@ Xdac vdd 0 in_p in_n ref0 vdd 0 iref_p iref_n idac
 * part) and the step from the 0.35 V input common mode to the VDD/2 output common mode. The
 * large noiseless R keeps the OTA's voltage noise (seen as vn/R) out of the figure.
 .param rdc=100meg
+* the value for the noise run, kept for the control block, which runs a probe at 1 MOhm first
+.csparam rdc_noise={rdc}
 Rdc_p in_p dcp {rdc} noisy=0
 Vdc_p outn dcp {vdd/2 - 0.35}
 Rdc_n in_n dcn {rdc} noisy=0
@@ -66,16 +68,18 @@ Rsense_n outn xint.vcms 10g noisy=0
 set num_threads=1
 
 * measure the differential DC error through 1 MOhm paths, where up to about 100 nA stays in the integrator's range
-alterparam rdc=1meg
+set rdc_noise = $&rdc_noise
+set rdc_probe = 1meg
+alterparam rdc=$rdc_probe
 reset
 alter @isign[dc]=-100n
 op
-let itrim = ((v(in_p) - v(outn)) - (v(in_n) - v(outp))) / 2 / 1meg
+let itrim = ((v(in_p) - v(outn)) - (v(in_n) - v(outp))) / 2 / $rdc_probe
 let dc_error = itrim * 1e9
 echo "dc_error_na = $&dc_error"
 * kept as a variable, since the vector goes with this analysis's plot
 set itrim = $&itrim
-alterparam rdc=100meg
+alterparam rdc=$rdc_noise
 reset
 
 * balance the DAC on the second electrode, cancel the measured error, signal source as the noise input
@@ -103,9 +107,7 @@ alter @itrim[dc]=$itrim
 alter @isig[acmag]=1
 noise v(outp,outn) isig lin 191 1 20 1
 * the spectrum plot, the one before the integrated noise that .noise leaves current
-echo "noise plot: $curplot"
 setplot previous
-echo "spectrum plot: $curplot"
 
 * input-referred PSD for the band average in the post script
 let psd = inoise_spectrum^2
