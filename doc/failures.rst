@@ -381,4 +381,4 @@ To shorten CI's wall time, commit 4735fcf moved the model and start-up benches t
 configuration's bench list. In the CI run at that commit signoff still started the transfer runs first and the
 model bench about 6 minutes later, with every other bench, so the list's order does not set the start order. The
 order was kept, since it changes nothing; the run took 27.0 minutes on 8 cores (37.5 at commit d1d1cc0, whose
-order was the old one), and the difference was not traced to a cause.
+order was the old one, and 33.6 at commit 85bbf9d, with the new one), and the spread was not traced to a cause.

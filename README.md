@@ -24,7 +24,7 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit 4735fcf, which runs
+Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit 85bbf9d, which runs
 `signoff run` on both configurations in `signoff/`), unless its column names another run. The integrator's OTA,
 its capacitors and reset switch, and the DAC are drawn and extracted (capacitance only). The bias block, the
 input common-mode loop and the comparator stay schematics with estimated wire loads. Corners are tt (1.2 V,
@@ -65,7 +65,7 @@ is 0.459 V differential (ff, +55 nA).
 
 Four planted faults are caught, each in a copy of the project. Three run in every CI run; the fourth, aimed at a
 model row, reruns the model bench at three corners (about 65 CPU-minutes: 22 at tt, timed alone), which would take
-CI to about 175 of its 200 CPU-minutes, and so runs at release only (`signoff run signoff/camdelta.toml --release`,
+CI to between about 175 and 210 of its 200 CPU-minutes, and so runs at release only (`signoff run signoff/camdelta.toml --release`,
 release = true in its entry). The release run at commit 1c46864 ended SIGNOFF PASS for both configurations with
 all of them caught:
 
@@ -76,7 +76,7 @@ all of them caught:
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
 | the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396) |
 
-In the CI run at commit 4735fcf both configurations end SIGNOFF PASS, with the three faults of CI caught, and
+In the CI runs at commits 4735fcf and 85bbf9d both configurations end SIGNOFF PASS, with the three faults of CI caught, and
 `signoff/pending` holds no row.
 
 ## Layout of the core
@@ -232,14 +232,15 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
-`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 4735fcf)
-took 27.0 minutes of wall time on 8 cores (the aim was 30) and 107.9 minutes of CPU time (user 106.9 plus sys
-1.0). Its longest runs are the model bench's transistor channels, about 18 CPU-minutes at each corner, which
-signoff starts about 6 minutes in, after the transfer runs, and which end last. From the CPU time, a 2-core
-machine needs at least about 55 minutes. The release run at commit 1c46864 (`signoff run --release` on both
+`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 85bbf9d)
+took 33.6 minutes of wall time on 8 cores (the aim was 30) and 134.3 minutes of CPU time (user 133.2 plus sys
+1.1); the one before, at commit 4735fcf, printed the same row and model-bench figures and took 27.0 minutes and
+107.9 CPU-minutes (user 106.9 plus sys 1.0). Its longest runs are the model bench's transistor channels, about
+18 CPU-minutes at each corner, which signoff starts about 6 minutes in, after the transfer runs, and which end last. From the CPU time, a 2-core
+machine needs at least about 55 to 70 minutes. The release run at commit 1c46864 (`signoff run --release` on both
 configurations, with the model-row fault, after the build) took 61.5 minutes of wall time and 177.0 minutes of
-CPU time. The CI run before, at commit d1d1cc0 with the same benches but for the noise bench's DC trim, took 37.5
-minutes and 143.4 CPU-minutes; what the difference comes from was not looked into.
+CPU time. The CI run at commit d1d1cc0, with the same benches but for the noise bench's DC trim, took 37.5
+minutes and 143.4 CPU-minutes; what the spread between these runs comes from was not looked into.
 
 ## Repository
 

@@ -86,8 +86,8 @@ is reset. The reset opens at a slot 0, and the first decision comes at the end o
 
 ## Electrical characteristics
 
-Each figure comes from the CI run on a clean clone at commit 4735fcf (`bash .ci/run`), except where its source
-names another run. Its row figures and the model bench's block figures equal those of the CI run at commit d1d1cc0
+Each figure comes from the CI run on a clean clone at commit 85bbf9d (`bash .ci/run`), except where its source
+names another run; the run at commit 4735fcf printed the same row and model-bench figures. Its row figures and the model bench's block figures equal those of the CI run at commit d1d1cc0
 but for the SNDR at tt (72.33 against 72.32 dB), after the noise bench's DC trim; its other printed figures were
 not compared. The plots are drawn from the run folders of the earlier CI run at commit 0cad5a5: of the 1358
 figures that the runs at 0cad5a5 and d1d1cc0 both print (the model bench at tt, which finished only in the later
