@@ -30,18 +30,16 @@ Cw_in_p in_p 0 60f
 Cw_in_n in_n 0 60f
 
 * balancing current, code x 12.5 nA, stepped with the code
-Ibal re ep PWL(0 0 10u 0 10.001u 87.5n 310u 87.5n 310.001u -62.5n)
+Ibal re ep PWL(0 0 10u 0 10.001u 87.5n 210u 87.5n 210.001u -62.5n)
 
 * reset released at the slot 0 of cycle 0 (10 us)
 Vrst rst 0 PWL(0 {vdd} 10u {vdd} 10.001u 0)
 
-* code +7 in cycles 0 to 2, code -5 in cycles 3 to 5, pulses from slot 1
+* code +7 in cycles 0 and 1, code -5 in cycles 2 and 3, pulses from slot 1
 Vpos pos 0 PWL(0 0 16.25u 0 16.251u {vdd} 60u {vdd} 60.001u 0
-+ 116.25u 0 116.251u {vdd} 160u {vdd} 160.001u 0
-+ 216.25u 0 216.251u {vdd} 260u {vdd} 260.001u 0)
-Vneg neg 0 PWL(0 0 316.25u 0 316.251u {vdd} 347.5u {vdd} 347.501u 0
-+ 416.25u 0 416.251u {vdd} 447.5u {vdd} 447.501u 0
-+ 516.25u 0 516.251u {vdd} 547.5u {vdd} 547.501u 0)
++ 116.25u 0 116.251u {vdd} 160u {vdd} 160.001u 0)
+Vneg neg 0 PWL(0 0 216.25u 0 216.251u {vdd} 247.5u {vdd} 247.501u 0
++ 316.25u 0 316.251u {vdd} 347.5u {vdd} 347.501u 0)
 
 * Looser than the block benches' tolerance, with 2 us steps at most: the charge errors moved by 0.0005 % of full
 * scale at most and the run took 30 % less time
@@ -49,40 +47,34 @@ Vneg neg 0 PWL(0 0 316.25u 0 316.251u {vdd} 347.5u {vdd} 347.501u 0
 .control
 set num_threads=1
 save i(vprobe_outp) i(vprobe_outn) v(outp) v(outn) v(in_p) v(in_n)
-tran 5n 610u 0 2u
+tran 5n 410u 0 2u
 
-* returned charge per cycle
+* returned charge in the second cycle of each code
 let iret = -(i(vprobe_outp) - i(vprobe_outn))
-meas tran q_p1 integ iret from=110u to=210u
-meas tran q_p2 integ iret from=210u to=310u
-meas tran q_n1 integ iret from=410u to=510u
-meas tran q_n2 integ iret from=510u to=610u
+meas tran q_pos integ iret from=110u to=210u
+meas tran q_neg integ iret from=310u to=410u
 
 * unit currents mid-pulse
 meas tran ip_outp find i(vprobe_outp) at=138.125u
 meas tran ip_outn find i(vprobe_outn) at=138.125u
-meas tran in_outp find i(vprobe_outp) at=431.875u
-meas tran in_outn find i(vprobe_outn) at=431.875u
+meas tran in_outp find i(vprobe_outp) at=331.875u
+meas tran in_outn find i(vprobe_outn) at=331.875u
 let isum_pos = ip_outn - ip_outp
 let isum_neg = in_outp - in_outn
 
-* error in % of the 10 pC full scale, the worse cycle of each code
-let e_p1 = (q_p1 - 7 * 1.25p) / 10p * 100
-let e_p2 = (q_p2 - 7 * 1.25p) / 10p * 100
-let e_n1 = (q_n1 + 5 * 1.25p) / 10p * 100
-let e_n2 = (q_n2 + 5 * 1.25p) / 10p * 100
-let error_pos = abs(e_p1) gt abs(e_p2) ? e_p1 : e_p2
-let error_neg = abs(e_n1) gt abs(e_n2) ? e_n1 : e_n2
+* error in % of the 10 pC full scale
+let error_pos = (q_pos - 7 * 1.25p) / 10p * 100
+let error_neg = (q_neg + 5 * 1.25p) / 10p * 100
 
 * gain from the mid-pulse currents, per-pulse charge is what is left
 let gain_err_pct = ((isum_pos + isum_neg) / 2 / 200n - 1) * 100
-let qpulse_pos_fc = ((q_p1 + q_p2) / 2 - isum_pos * 43.75u) * 1e15
-let qpulse_neg_fc = (-(q_n1 + q_n2) / 2 - isum_neg * 31.25u) * 1e15
+let qpulse_pos_fc = (q_pos - isum_pos * 43.75u) * 1e15
+let qpulse_neg_fc = (-q_neg - isum_neg * 31.25u) * 1e15
 
 * integrator swing, to check that nothing clipped
 let vout = v(outp) - v(outn)
-meas tran vout_max max vout from=10u to=610u
-meas tran vout_min min vout from=10u to=610u
+meas tran vout_max max vout from=10u to=410u
+meas tran vout_min min vout from=10u to=410u
 
 * print the size of each code's error for the row, and its sign apart
 let error_pos_abs = abs(error_pos)

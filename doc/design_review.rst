@@ -216,3 +216,60 @@ corners, the transfer bench's waveforms at tt and the ideal loop at inputs other
      - minor
      - ``make`` and ``make check`` install them, once per change of requirements.txt.
      - ``.ci/run`` on a clean clone, which no longer installs them itself.
+
+Review of the plan for ranges and chopping
+------------------------------------------
+
+The plan for the two modes beyond the specification, a range divider and chopping of the OTA, was reviewed
+before either was built, by hand and with a small model of the ideal loop, against the landed netlists and their
+measured figures. Neither mode is built yet, so each row's test comes with its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A second 1 : 9 split stacked on the first for range 10 needs about 4 UT across itself, so the first pair's
+       kept drain sits about 94 mV below its dumped drain. At a gm/gds of about 30 the 1 nA unit comes out 8 %
+       low against a 1 % budget, and the N stack, two pairs and a switch need about 0.31 V of the 0.35 V.
+     - serious
+     - One split only: each unit's cascode becomes segments of 1, 9 and 90 parts on one gate and one source, and
+       every segment that is not kept goes to vcm through a switch that matches the kept path's. The common-mode
+       loop's sinks are split the same way.
+     - Comes with the range divider: the DAC charge rows and the transfer rows of ranges 01 and 10.
+   * - E2
+     - On range 10 one LSB is 0.5 mV at the integrator, so the comparator's offset is 3 to 4 LSB and the OTA's
+       offset charges the electrodes with about 12 LSB at reset release. The ideal loop then reads up to 5 % of
+       full scale off in the 8 + 24 window, and the first split of the range budgets summed to more than 2 %.
+     - serious
+     - The low ranges acquire for 40 samples, and their rows take the mean of 24 codes after 40, within 1.25 %
+       in the ideal loop. The budget is split as 1.25 % algorithm, 0.5 % DAC gain and 0.25 % offset.
+     - Comes with the range divider: the transfer rows of ranges 01 and 10 on the model at every corner, and
+       the transistor runs of the ranges target at tt.
+   * - E3
+     - A chopper at the fold nodes, with the boost amplifiers still sensing the fold nodes, crosses the two boost
+       loops in one chopper state into a positive loop that latches.
+     - serious
+     - The chopper sits between the fold nodes and the NMOS cascodes' sources, and the boost amplifiers sense the
+       cascodes' sources.
+     - Comes with chopping: the boost loop bench in both chopper states at every corner.
+   * - E4
+     - Range pins wired straight to the DAC and the common-mode loop turn a range of 11 into a 1 nA DAC in a
+       logic that scales codes for 100 nA, and a pin change during conversion reaches the DAC unseen by the logic.
+     - serious
+     - The logic registers range_q while rst_n is low, takes 11 as 00, and drives the analog blocks from range_q.
+     - Comes with the range divider: the logic's self-checking bench checks range_q for every pin value and a
+       change during conversion, with a planted fault of the range logic.
+   * - E5
+     - A residual chopped offset over 40 mismatch samples taken from transients costs about 100 CPU-minutes, more
+       than CI has left.
+     - serious
+     - The residue is built from block runs that the model combines: the OTA's offset from 40 operating-point
+       samples and the chopper's injected charge from a short transient, with one front-end transient at tt as
+       its check.
+     - Comes with chopping: the residual offset row and its front-end transient at tt.
