@@ -1,12 +1,7 @@
 # Integrator OTA
 
-from layout.primitives import (Canvas, Channel, gate_strap, mim, mos, run, stub, tap_ring, tap_strip, via,
+from layout.primitives import (RING, Canvas, Row, Unit, centroid, chain, dummy, interleave, mim, run, stub, unit, via,
                                via_at)
-
-SPACING = 1.0
-WELL_GAP = 3.0
-RING = 0.5
-RING_MARGIN = 1.5
 ROW_GAP = 3.0
 BUS_PITCH = 1.5
 BUS_WIDTH = 0.3
@@ -16,40 +11,15 @@ PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vocm", "vcms", "ib", "cmfb
          "boostn_out", "boostn_gate", "boostp_out", "boostp_gate"]
 
 
-class Unit:
-    """One PCell: its strips' nets from left to right and its gate net."""
-
-    def __init__(self, name, w, l, ng, strips, gate, own_well=None):
-        self.name = name
-        self.w = w
-        self.l = l
-        self.ng = ng
-        self.strips = strips
-        self.gate = gate
-        self.own_well = own_well
+# Input pair: 8 units of 2 x 10/1 per side on two rows in common centroid, a dummy finger at each end
+PAIR_GRID = centroid({"A": 8, "B": 8}, 8)
 
 
-def unit(name, w, l, ng, even, odd, gate):
-    """Fingers whose strips alternate between two nets, starting with even."""
-    return Unit(name, w, l, ng, [even if index % 2 == 0 else odd for index in range(ng + 1)], gate)
-
-
-def dummy(name, w, l, ng, rail):
-    return unit(name, w, l, ng, rail, rail, rail)
-
-
-def interleave(pattern, a, b):
-    """Units in the order of a pattern of A and B, each side's units taken in turn."""
-    taken = {"A": iter(a), "B": iter(b)}
-    return [next(taken[side]) for side in pattern]
-
-
-# Input pair: 8 units of 2 x 10/1 per side, interdigitated, dummies at the ends
-def input_pair():
-    side_a = [unit(f"XMP1_{index}", 20, 1, 2, "tail", "foldn", "inp") for index in range(8)]
-    side_b = [unit(f"XMP2_{index}", 20, 1, 2, "tail", "foldp", "inn") for index in range(8)]
-    middle = interleave("ABBAABBAABBAABBA", side_a, side_b)
-    return [dummy("XDP1", 20, 1, 2, "vdd")] + middle + [dummy("XDP2", 20, 1, 2, "vdd")]
+def input_pair(row):
+    side_a = [unit(f"XMP1_{row}_{index}", 20, 1, 2, "tail", "foldn", "inp") for index in range(4)]
+    side_b = [unit(f"XMP2_{row}_{index}", 20, 1, 2, "tail", "foldp", "inn") for index in range(4)]
+    middle = interleave(PAIR_GRID[row], side_a, side_b)
+    return [dummy(f"XDP{row}_0", 10, 1, 1, "vdd")] + middle + [dummy(f"XDP{row}_1", 10, 1, 1, "vdd")]
 
 
 # Folding sinks: 5 units of 5 x 2/2 per side, interdigitated, dummies at the ends
@@ -79,13 +49,9 @@ def nmos_bias():
     ]
 
 
+# CMFB tail: XMNT1 to XMNT4 as one chain of 2/2 segments, run ten times back and forth
 def cmfb_tail():
-    return [
-        unit("XMNT1", 20, 2, 10, "cmtail", "cmt1", "vfg"),
-        unit("XMNT2", 20, 2, 10, "cmt1", "cmt2", "vfg"),
-        unit("XMNT3", 20, 2, 10, "cmt2", "cmt3", "vfg"),
-        unit("XMNT4", 20, 2, 10, "cmt3", "vss", "vfg"),
-    ]
+    return [chain("XMNT", 2, 2, ["cmtail", "cmt1", "cmt2", "cmt3", "vss"], "vfg", passes=10)]
 
 
 def pair_tail():
@@ -137,7 +103,8 @@ ROWS = [
     ("sinks", "nmos", sinks, ["foldn", "vss", "foldp"]),
     ("nmos_bias", "nmos", nmos_bias, []),
     ("cmfb_tail", "nmos", cmfb_tail, []),
-    ("input_pair", "pmos", input_pair, ["foldn", "tail", "foldp"]),
+    ("input_pair_lower", "pmos", lambda: input_pair(0), ["foldn", "tail", "foldp"]),
+    ("input_pair_upper", "pmos", lambda: input_pair(1), ["foldn", "tail", "foldp"]),
     ("pair_tail", "pmos", pair_tail, []),
     ("pmos_bias", "pmos", pmos_bias, []),
     ("pseudo_resistors", "pmos", pseudo_resistors, []),
@@ -150,73 +117,6 @@ CAPACITORS = [
     ("XCSP", 18.26, "outp", "vcms"),
     ("XCSN", 18.26, "outn", "vcms"),
 ]
-
-
-class Row:
-    """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
-
-    def __init__(self, canvas, kind, units, y, order):
-        self.canvas = canvas
-        self.order = order
-        self.kind = kind
-        self.units = units
-        self.y = y
-        self.rail = "vss" if kind == "nmos" or any(u.own_well for u in units) else "vdd"
-        self.devices = []
-        self.taps = []
-
-    def place(self):
-        x = 0.0
-        for item in self.units:
-            if item.own_well:
-                # well tie first, its well merged with the device's
-                tap_strip(self.canvas, x, self.y, x + 0.5, self.y + item.w / item.ng, "n")
-                self.taps.append((x + 0.25, item.own_well))
-                x += 1.0
-            device = mos(self.canvas, self.kind, x, self.y, item.w, item.l, item.ng)
-            self.devices.append((item, device))
-            x = device.active.right + (WELL_GAP if item.own_well else SPACING)
-        self.left = min(d.active.left for _, d in self.devices) - (1.0 if self.taps else 0.0)
-        self.right = max(d.active.right for _, d in self.devices)
-        self.top = max(d.active.top for _, d in self.devices)
-
-    def wire(self):
-        sd_nets = list(self.order) + ([self.rail] if self.rail not in self.order else [])
-        gate_nets = []
-        for item, _ in self.devices:
-            for net in item.strips:
-                if net not in sd_nets:
-                    sd_nets.append(net)
-            if not item.own_well and item.gate not in gate_nets:
-                gate_nets.append(item.gate)
-        self.sd = Channel(self.canvas, self.y - 1.0, sd_nets, step=-1)
-        self.gate = Channel(self.canvas, self.top + 1.2, gate_nets)
-
-        for item, device in self.devices:
-            for strip, net in zip(device.strips, item.strips):
-                self.sd.drop(net, strip.center().x, strip.bottom)
-            pad = gate_strap(self.canvas, device, "top")
-            if item.own_well:
-                # gate to the middle strip, which is also the well's node
-                middle = device.strips[1]
-                stub(self.canvas, "Metal1", middle.center().x, middle.top, pad.bottom + 0.05, 0.16)
-            else:
-                self.gate.drop(item.gate, pad.center().x, pad.top)
-        for x, net in self.taps:
-            self.sd.drop(net, x, self.y)
-
-        # guard ring around devices and channels
-        low = self.sd.span()[0] if self.sd.tracks else self.y
-        high = self.gate.span()[1] if gate_nets else self.top + 1.0
-        self.ring = (self.left - RING_MARGIN - RING, low - 1.0 - RING, self.right + RING_MARGIN + RING,
-                     high + 1.0 + RING)
-        x1, y1, x2, y2 = self.ring
-        tap_ring(self.canvas, x1, y1, x2, y2, "n" if self.rail == "vdd" else "p", RING)
-        via_at(self.canvas, x1 + RING / 2, self.sd.tracks[self.rail], "Metal1", "Metal2")
-        self.sd.reach[self.rail].append(x1 + RING / 2)
-
-    def channels(self):
-        return [self.sd, self.gate]
 
 
 def draw(layout):

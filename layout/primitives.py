@@ -344,13 +344,26 @@ class Channel:
     TRACK = 0.3
     PITCH = 0.7
 
-    def __init__(self, canvas, y, nets, step=1):
+    def __init__(self, canvas, y, nets, step=1, guards=None):
         self.canvas = canvas
         self.tracks = {}
-        for index, entry in enumerate(nets):
+        self.guards = []
+        guards = guards or {}
+        index = 0
+        for entry in nets:
+            # a guarded net gets a track of its guard net on each side
+            guarded = isinstance(entry, str) and entry in guards
+            if guarded:
+                self.guards.append((y + step * index * self.PITCH, guards[entry], entry))
+                index += 1
             for net in ([entry] if isinstance(entry, str) else entry):
                 self.tracks[net] = y + step * index * self.PITCH
+            index += 1
+            if guarded:
+                self.guards.append((y + step * index * self.PITCH, guards[entry], entry))
+                index += 1
         self.reach = {net: [] for net in self.tracks}
+        self.guard_reach = {guard: [] for _, guard, _ in self.guards}
 
     def drop(self, net, x, y_from, width=0.16, layer="Metal1"):
         """Line from a Metal1 terminal at (x, y_from) to the net's track, and a via onto it.
@@ -368,9 +381,20 @@ class Channel:
         self.reach[net].append(x)
 
     def tap(self, net, x, layer="Metal3"):
-        """Via from the net's track up to a vertical line at x."""
-        via_at(self.canvas, x, self.tracks[net], "Metal2", layer)
-        self.reach[net].append(x)
+        """Via from the net's track, and from every guard track tied to the net, up to a vertical line at x."""
+        if net in self.tracks:
+            via_at(self.canvas, x, self.tracks[net], "Metal2", layer)
+            self.reach[net].append(x)
+        for y, guard, _ in self.guards:
+            if guard == net:
+                via_at(self.canvas, x, y, "Metal2", layer)
+                self.guard_reach[guard].append(x)
+
+    def nets(self):
+        """Nets that reach this channel, guard nets included."""
+        found = [net for net, xs in self.reach.items() if xs]
+        found += [guard for _, guard, net in self.guards if self.reach[net] and guard not in found]
+        return found
 
     def extend(self, net, x):
         """Carry the net's track on to x."""
@@ -384,8 +408,14 @@ class Channel:
                 x2 = max(max(xs) + 0.145, x1 + 0.6)
                 run(self.canvas, "Metal2", self.tracks[net], x1, x2, self.TRACK)
 
+        # guard tracks run past both ends of their net's track
+        for y, guard, net in self.guards:
+            xs = self.reach[net] + self.guard_reach[guard]
+            if self.reach[net]:
+                run(self.canvas, "Metal2", y, min(xs) - self.PITCH, max(xs) + self.PITCH, self.TRACK)
+
     def span(self):
-        ys = list(self.tracks.values())
+        ys = list(self.tracks.values()) + [y for y, _, _ in self.guards]
         return min(ys) - self.TRACK / 2, max(ys) + self.TRACK / 2
 
 
@@ -482,3 +512,183 @@ class Rows:
     def draw(self):
         for channel in (self.lower, self.gates, self.upper):
             channel.draw()
+
+# Matched units
+
+SPACING = 1.0
+WELL_GAP = 3.0
+RING = 0.5
+RING_MARGIN = 1.5
+
+
+class Unit:
+    """One PCell: its strips' nets from left to right and its gate net."""
+
+    def __init__(self, name, w, l, ng, strips, gate, own_well=None):
+        self.name = name
+        self.w = w
+        self.l = l
+        self.ng = ng
+        self.strips = strips
+        self.gate = gate
+        self.own_well = own_well
+
+
+def unit(name, w, l, ng, even, odd, gate):
+    """Fingers whose strips alternate between two nets, starting with even."""
+    return Unit(name, w, l, ng, [even if index % 2 == 0 else odd for index in range(ng + 1)], gate)
+
+
+def dummy(name, w, l, ng, rail):
+    return unit(name, w, l, ng, rail, rail, rail)
+
+
+def interleave(pattern, a, b):
+    """Units in the order of a pattern of A and B, each side's units taken in turn."""
+    taken = {"A": iter(a), "B": iter(b)}
+    return [next(taken[side]) for side in pattern]
+
+def chain(name, width, length, nodes, gate, passes=1):
+    """Segments of width/length in series on one gate, abutted so that neighbours share their diffusion.
+
+    nodes are the segment ends from first to last, and an inner node given as None is left on its own
+    strip. With passes above one the chain runs back and forth over the nodes, so each segment appears
+    passes times in parallel and the turning strips are shared.
+    """
+    strips = list(nodes)
+    for index in range(1, passes):
+        strips += list(reversed(nodes))[1:] if index % 2 else list(nodes)[1:]
+    fingers = len(strips) - 1
+    return Unit(name, width * fingers, length, fingers, strips, gate)
+
+
+def centroid(counts, columns, dummy="D", ring=False):
+    """Grid of group labels, bottom row first, in which every group has its centroid at the grid's centre.
+
+    counts maps each label to its number of units, in the order of preference for the outer places.
+    Cells that no group fills take the dummy label. Every cell and its reflection through the centre get
+    the same label, so a group with an odd count needs the centre cell of a grid with an odd number of
+    cells. With ring, a border of dummies surrounds the grid.
+    """
+    total = sum(counts.values())
+    rows = -(-total // columns)
+    size = rows * columns
+    remaining = dict(counts)
+    if size > total:
+        remaining[dummy] = remaining.get(dummy, 0) + size - total
+    odd = [label for label, count in remaining.items() if count % 2]
+    if len(odd) != size % 2:
+        raise ValueError(f"no common centroid for {counts} on {columns} columns")
+    grid = [[None] * columns for _ in range(rows)]
+    if odd:
+        grid[rows // 2][columns // 2] = odd[0]
+        remaining[odd[0]] -= 1
+    pairs = {label: count // 2 for label, count in remaining.items()}
+    wanted = dict(pairs)
+
+    # spare dummies take the outer pairs, then the groups follow in turn by their share still open
+    order = [dummy] * pairs.pop(dummy, 0) if dummy not in counts else []
+    while any(pairs.values()):
+        label = max((label for label in pairs if pairs[label]), key=lambda label: pairs[label] / wanted[label])
+        pairs[label] -= 1
+        order.append(label)
+    cells = [(row, column) for row in range(rows) for column in range(columns)][:size // 2]
+    for (row, column), label in zip(cells, order):
+        grid[row][column] = label
+        grid[rows - 1 - row][columns - 1 - column] = label
+
+    if ring:
+        grid = [[dummy] * (columns + 2)] + [[dummy] + line + [dummy] for line in grid] + [[dummy] * (columns + 2)]
+    return grid
+
+
+def arrange(pattern, groups):
+    """Units in the order of a pattern of labels, each group's units taken in turn.
+
+    groups maps a label to a list of units or to a function that makes a fresh unit on each call.
+    """
+    taken = {label: iter(units) for label, units in groups.items() if not callable(units)}
+    return [groups[label]() if callable(groups[label]) else next(taken[label]) for label in pattern]
+
+
+class Row:
+    """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
+
+    def __init__(self, canvas, kind, units, y, order, guards=None, x=0.0):
+        self.canvas = canvas
+        self.x = x
+        self.order = order
+        self.guards = guards
+        self.kind = kind
+        self.units = units
+        self.y = y
+        self.rail = "vss" if kind == "nmos" or any(u.own_well for u in units) else "vdd"
+        self.devices = []
+        self.taps = []
+
+    def place(self):
+        x = self.x
+        for item in self.units:
+            if item.own_well:
+                # well tie first, its well merged with the device's
+                tap_strip(self.canvas, x, self.y, x + 0.5, self.y + item.w / item.ng, "n")
+                self.taps.append((x + 0.25, item.own_well))
+                x += 1.0
+            device = mos(self.canvas, self.kind, x, self.y, item.w, item.l, item.ng)
+            self.devices.append((item, device))
+            x = device.active.right + (WELL_GAP if item.own_well else SPACING)
+        self.left = min(d.active.left for _, d in self.devices) - (1.0 if self.taps else 0.0)
+        self.right = max(d.active.right for _, d in self.devices)
+        self.top = max(d.active.top for _, d in self.devices)
+
+    def wire(self):
+        sd_nets = list(self.order) + ([self.rail] if self.rail not in self.order else [])
+        gate_nets = []
+        for item, _ in self.devices:
+            for net in item.strips:
+                if net is not None and net not in sd_nets:
+                    sd_nets.append(net)
+            if not item.own_well and item.gate not in gate_nets:
+                gate_nets.append(item.gate)
+        self.sd = Channel(self.canvas, self.y - 1.0, sd_nets, step=-1, guards=self.guards)
+        self.gate = Channel(self.canvas, self.top + 1.2, gate_nets, guards=self.guards)
+
+        for item, device in self.devices:
+            for strip, net in zip(device.strips, item.strips):
+                if net is not None:
+                    self.sd.drop(net, strip.center().x, strip.bottom)
+            pad = gate_strap(self.canvas, device, "top")
+            if item.own_well:
+                # gate to the middle strip, which is also the well's node
+                middle = device.strips[1]
+                stub(self.canvas, "Metal1", middle.center().x, middle.top, pad.bottom + 0.05, 0.16)
+            else:
+                self.gate.drop(item.gate, pad.center().x, pad.top)
+        for x, net in self.taps:
+            self.sd.drop(net, x, self.y)
+
+        # guard ring around devices and channels
+        low = self.sd.span()[0] if self.sd.tracks else self.y
+        high = self.gate.span()[1] if gate_nets else self.top + 1.0
+        self.ring = (self.left - RING_MARGIN - RING, low - 1.0 - RING, self.right + RING_MARGIN + RING,
+                     high + 1.0 + RING)
+        x1, y1, x2, y2 = self.ring
+        tap_ring(self.canvas, x1, y1, x2, y2, "n" if self.rail == "vdd" else "p", RING)
+        via_at(self.canvas, x1 + RING / 2, self.sd.tracks[self.rail], "Metal1", "Metal2")
+        self.sd.reach[self.rail].append(x1 + RING / 2)
+
+        # guard tracks on the ring's own net end on the ring
+        for channel in self.channels():
+            for y, guard, _ in channel.guards:
+                if guard == self.rail:
+                    via_at(self.canvas, x1 + RING / 2, y, "Metal1", "Metal2")
+                    channel.guard_reach[guard].append(x1 + RING / 2)
+
+    def channels(self):
+        return [self.sd, self.gate]
+
+    def depth(self):
+        """Height from the ring's bottom edge to the devices, set by the source and drain tracks."""
+        nets = {net for item in self.units for net in item.strips if net is not None} | {self.rail}
+        guarded = len(nets & set(self.guards or {}))
+        return RING + 1.0 + 1.0 + Channel.PITCH * (len(nets) + 2 * guarded - 1) + 0.15
