@@ -6,6 +6,7 @@ ROW_GAP = 3.0
 BUS_PITCH = 1.5
 BUS_WIDTH = 0.3
 CAP_GAP = 8.0
+SENSE = 18.26
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vocm", "vcms", "ib", "cmfb_out", "load_gate",
          "boostn_out", "boostn_gate", "boostp_out", "boostp_gate"]
@@ -41,11 +42,16 @@ def nmos_bias():
         unit("XMBD1", 1, 2, 1, "dbn", "vss", "dbn"),
         unit("XMBL2", 1, 2, 1, "boostp_out", "vss", "dbp"),
         unit("XMBD2", 1, 2, 1, "dbp", "vss", "dbp"),
-        # CMFB pair in common centroid, each half 0.5/1
-        unit("XMNA_0", 0.5, 1, 1, "cmref", "cmtail", "vcms"),
+    ]
+
+
+# CMFB pair in common centroid, each half 0.5/1, beside the sense capacitors
+def cmfb_pair():
+    return [
         unit("XMNR_0", 0.5, 1, 1, "cmfb_out", "cmtail", "vocm"),
-        unit("XMNR_1", 0.5, 1, 1, "cmfb_out", "cmtail", "vocm"),
+        unit("XMNA_0", 0.5, 1, 1, "cmref", "cmtail", "vcms"),
         unit("XMNA_1", 0.5, 1, 1, "cmref", "cmtail", "vcms"),
+        unit("XMNR_1", 0.5, 1, 1, "cmfb_out", "cmtail", "vocm"),
     ]
 
 
@@ -86,19 +92,31 @@ def pmos_bias():
 
 
 def pseudo_resistors():
-    """Back-to-back pairs, each in its own well tied to the pair's middle node."""
+    """Back-to-back pairs, each in its own well tied to the pair's middle node.
+
+    The n side runs from outn to vcms and the p side back from vcms to outp, so both vcms ends meet in
+    the middle of the row.
+    """
     units = []
-    for side, output in (("p", "outp"), ("n", "outn")):
+    for side, output in (("n", "outn"), ("p", "outp")):
         nodes = [output] + [f"pr{side}{index}" for index in range(1, 8)] + ["vcms"]
+        side_units = []
         for pair in range(4):
-            left, middle, right = nodes[2 * pair], nodes[2 * pair + 1], nodes[2 * pair + 2]
-            units.append(Unit(f"XMR{side.upper()}{2 * pair + 1}", 8, 0.5, 2, [left, middle, right], middle,
-                              own_well=middle))
+            strips = nodes[2 * pair:2 * pair + 3]
+            side_units.append(Unit(f"XMR{side.upper()}{2 * pair + 1}", 8, 0.5, 2,
+                                   strips if side == "n" else strips[::-1], strips[1], own_well=strips[1]))
+        units += side_units if side == "n" else side_units[::-1]
     return units
 
 
+PSEUDO_ORDER = (["outn"] + [f"prn{index}" for index in range(1, 8)] + ["outp"]
+                + [f"prp{index}" for index in range(1, 8)] + ["vcms"])
+
+# The sense node is shielded by vss wherever it runs beside other wiring
+GUARDS = {"vcms": "vss"}
+
 # Source and drain tracks named here come first, in this order, so that a quiet
-# track runs between the two fold nodes.
+# track runs between the two fold nodes and vcms runs outermost.
 ROWS = [
     ("sinks", "nmos", sinks, ["foldn", "vss", "foldp"]),
     ("nmos_bias", "nmos", nmos_bias, []),
@@ -107,15 +125,15 @@ ROWS = [
     ("input_pair_upper", "pmos", lambda: input_pair(1), ["foldn", "tail", "foldp"]),
     ("pair_tail", "pmos", pair_tail, []),
     ("pmos_bias", "pmos", pmos_bias, []),
-    ("pseudo_resistors", "pmos", pseudo_resistors, []),
+    ("pseudo_resistors", "pmos", pseudo_resistors, PSEUDO_ORDER),
 ]
 
 # A MIM's first net is its top plate
 CAPACITORS = [
-    ("XCBN", 8.16, "boostn_out", "vss"),
-    ("XCBP", 8.16, "boostp_out", "vss"),
-    ("XCSP", 18.26, "outp", "vcms"),
     ("XCSN", 18.26, "outn", "vcms"),
+    ("XCSP", 18.26, "outp", "vcms"),
+    ("XCBP", 8.16, "boostp_out", "vss"),
+    ("XCBN", 8.16, "boostn_out", "vss"),
 ]
 
 
@@ -126,40 +144,70 @@ def draw(layout):
     rows = []
     y = 0.0
     for _, kind, build, order in ROWS:
-        units = build()
-        row = Row(canvas, kind, units, 0.0, order)
-        # channel depth below the devices sets the row's height
-        sd_count = len({net for item in units for net in item.strips} | {row.rail})
-        row.y = y + RING + 1.0 + 1.0 + 0.7 * (sd_count - 1) + 0.15
+        row = Row(canvas, kind, build(), 0.0, order, GUARDS)
+        row.y = y + row.depth()
         row.place()
         row.wire()
         rows.append(row)
         y = row.ring[3] + ROW_GAP
 
-    # vertical bus on Metal3 right of the rings, one line per shared net or port
+    # CMFB pair right of the bus, level with the sense capacitors
     appearances = {}
     for row in rows:
         for channel in row.channels():
-            for net, xs in channel.reach.items():
-                if xs:
-                    appearances.setdefault(net, []).append(channel)
-    bus_nets = [net for net in PORTS if net in appearances]
+            for net in channel.nets():
+                appearances.setdefault(net, []).append(channel)
+    bus_nets = list(PORTS)
     bus_nets += [net for net, found in appearances.items() if len(found) > 1 and net not in bus_nets]
+    bus_nets += [net for net in ("cmref", "cmtail") if net not in bus_nets]
+    columns = []
+    for net in bus_nets:
+        columns += [(GUARDS[net], True), (net, False), (GUARDS[net], True)] if net in GUARDS else [(net, False)]
     bus_left = max(row.ring[2] for row in rows) + 2.0
-    bus_x = {net: bus_left + index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    bus_right = bus_left + (len(columns) - 1) * BUS_PITCH
+    top = rows[-1].ring[3]
+    pair = Row(canvas, "nmos", cmfb_pair(), 0.0, [], GUARDS, x=bus_right + 6.0)
+    pair.y = top - 1.5 * SENSE - CAP_GAP + 1.2 + pair.depth()
+    pair.place()
+    pair.wire()
+
+    # vertical bus on Metal3 right of the rings, one line per shared net or port, vcms between two vss guards
+    bus_x = {}
+    guard_x = []
+    for index, (net, guard) in enumerate(columns):
+        x = bus_left + index * BUS_PITCH
+        if guard:
+            guard_x.append(x)
+        else:
+            bus_x[net] = x
     bus_ys = {net: [] for net in bus_nets}
     for net in bus_nets:
-        for channel in appearances[net]:
+        for channel in appearances.get(net, []):
             channel.tap(net, bus_x[net])
-            bus_ys[net].append(channel.tracks[net])
+            if net in channel.tracks:
+                bus_ys[net].append(channel.tracks[net])
+            bus_ys[net] += [y for y, guard, _ in channel.guards if guard == net]
 
-    # capacitors right of the bus, top plate out to the left on TopMetal1
-    cap_left = bus_left + len(bus_nets) * BUS_PITCH + 8.0
-    cap_y = rows[0].ring[1] + 4.0
+    # the CMFB pair's tracks cross the bus on Metal4, clear of the other rows' tracks
+    for channel in pair.channels():
+        for net in channel.nets():
+            if net in channel.tracks:
+                y = channel.tracks[net]
+                x = pair.ring[0] - 1.0
+                via_at(canvas, x, y, "Metal2", "Metal4")
+                channel.extend(net, x)
+                run(canvas, "Metal4", y, bus_x[net], x, 0.3)
+                via_at(canvas, bus_x[net], y, "Metal3", "Metal4")
+                bus_ys[net].append(y)
+
+    # capacitors right of the CMFB pair from the top down, top plate out to the left on TopMetal1
+    cap_left = pair.ring[2] + 8.0
+    cap_y = top
     for name, size, top_net, bottom_net in CAPACITORS:
-        _, bottom, top = mim(canvas, cap_left, cap_y, size, size)
-        middle = (top.bottom + top.top) / 2
-        canvas.rect("TopMetal1", bottom.left - 5.0, middle - 1.0, top.left + 1.0, middle + 1.0)
+        cap_y -= size
+        _, bottom, top_plate = mim(canvas, cap_left, cap_y, size, size)
+        middle = (top_plate.bottom + top_plate.top) / 2
+        canvas.rect("TopMetal1", bottom.left - 5.0, middle - 1.0, top_plate.left + 1.0, middle + 1.0)
         via(canvas, bottom.left - 5.0, middle - 1.0, bottom.left - 3.0, middle + 1.0, "Metal4", "TopMetal1")
         run(canvas, "Metal4", middle, bus_x[top_net], bottom.left - 4.0, 0.6)
         via_at(canvas, bus_x[top_net], middle, "Metal3", "Metal4")
@@ -173,10 +221,23 @@ def draw(layout):
         run(canvas, "Metal4", low, bus_x[bottom_net], centre, 0.6)
         via_at(canvas, bus_x[bottom_net], low, "Metal3", "Metal4")
         bus_ys[bottom_net].append(low)
-        cap_y = top.top + CAP_GAP
+        cap_y -= CAP_GAP
+
+    # guard lines beside vcms, tied to every vss track they cross
+    low, high = min(bus_ys["vcms"]) - 1.0, max(bus_ys["vcms"]) + 1.0
+    for x in guard_x:
+        ys = []
+        for row in rows:
+            for channel in row.channels():
+                found = [channel.tracks["vss"]] if "vss" in channel.tracks else []
+                found += [y for y, guard, _ in channel.guards if guard == "vss"]
+                if any(low <= y <= high for y in found):
+                    channel.tap("vss", x)
+                    ys += found
+        stub(canvas, "Metal3", x, min(ys + [low]) - 0.3, max(ys + [high]) + 0.3, BUS_WIDTH)
 
     # draw the tracks and the bus lines
-    for row in rows:
+    for row in rows + [pair]:
         for channel in row.channels():
             channel.draw()
     for net in bus_nets:
