@@ -30,9 +30,9 @@ XMP2 foldp inn tail vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.
 * 25 unit fingers of 2/2, the finger of XMNF1: 2.55 uA
 XMNS1 foldn vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
 XMNS2 foldp vfg vss vss sg13_lv_nmos w=50u l=2u ng=25 as=8.84p ad=8.84p ps=60.84u pd=60.84u
-* 4/1, gain-boosted
-XMNC1 outn boostn_gate foldn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNC2 outp boostp_gate foldp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4/1, gain-boosted, drawn as two 2/1 halves in ABBA
+XMNC1 outn boostn_gate foldn vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMNC2 outp boostp_gate foldp vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * Boost the nmos cascodes. The lv nmos reaches a gm/gds of only about 30, so
 * without this the output resistance and the dc gain stay near 60 dB.
@@ -57,9 +57,10 @@ XCBP boostp_out vss cap_cmim w=8.16u l=8.16u
 * 6/2 in three fingers: 0.33 uA per output branch
 XMPS1 topn load_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 XMPS2 topp load_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* 8/1, wide for a low saturation voltage at 1.08 V
-XMPC1 outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPC2 outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 8/1, wide for a low saturation voltage at 1.08 V, drawn as two 4/1 halves
+* around the sources
+XMPC1 outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XMPC2 outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * Output common-mode sense. Capacitive sensing follows +-0.3 V per side, where
 * a gate-input pair runs out of headroom or compresses. Four back-to-back diode

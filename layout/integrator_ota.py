@@ -1,6 +1,6 @@
 # Integrator OTA
 
-from layout.primitives import (RING, Canvas, Row, Unit, centroid, chain, dummy, interleave, mim, run, stub, unit, via,
+from layout.primitives import (Canvas, Row, Unit, arrange, centroid, chain, dummy, interleave, mim, run, stub, unit, via,
                                via_at)
 ROW_GAP = 3.0
 BUS_PITCH = 1.5
@@ -23,12 +23,16 @@ def input_pair(row):
     return [dummy(f"XDP{row}_0", 10, 1, 1, "vdd")] + middle + [dummy(f"XDP{row}_1", 10, 1, 1, "vdd")]
 
 
-# Folding sinks: 5 units of 5 x 2/2 per side, interdigitated, dummies at the ends
-def sinks():
+# Folding sinks: 5 units of 5 x 2/2 per side in ABBAABBAAB, then the NMOS cascodes as 2/1 halves in ABBA,
+# single dummy fingers at the ends and between the groups
+def sinks_and_cascodes():
     side_a = [unit(f"XMNS1_{index}", 10, 2, 5, "vss", "foldn", "vfg") for index in range(5)]
     side_b = [unit(f"XMNS2_{index}", 10, 2, 5, "vss", "foldp", "vfg") for index in range(5)]
-    middle = interleave("ABABABABAB", side_a, side_b)
-    return [dummy("XDN1", 10, 2, 5, "vss")] + middle + [dummy("XDN2", 10, 2, 5, "vss")]
+    cascode_a = [unit(f"XMNC1_{index}", 2, 1, 1, "outn", "foldn", "boostn_gate") for index in range(2)]
+    cascode_b = [unit(f"XMNC2_{index}", 2, 1, 1, "outp", "foldp", "boostp_gate") for index in range(2)]
+    sink_dummy = lambda index: dummy(f"XDN{index}", 2, 2, 1, "vss")
+    return ([sink_dummy(1)] + interleave("ABBAABBAAB", side_a, side_b) + [sink_dummy(2)]
+            + interleave("ABBA", cascode_a, cascode_b) + [sink_dummy(3)])
 
 
 def nmos_bias():
@@ -36,8 +40,6 @@ def nmos_bias():
         unit("XMNF2", 150, 1, 15, "vfref", "vfg", "vfg"),
         unit("XMNF1", 2, 2, 1, "vfref", "vss", "vfg"),
         unit("XMNM", 1, 2, 1, "vbpc", "vss", "vfg"),
-        unit("XMNC1", 4, 1, 1, "outn", "foldn", "boostn_gate"),
-        unit("XMNC2", 4, 1, 1, "outp", "foldp", "boostp_gate"),
         unit("XMBL1", 1, 2, 1, "boostn_out", "vss", "dbn"),
         unit("XMBD1", 1, 2, 1, "dbn", "vss", "dbn"),
         unit("XMBL2", 1, 2, 1, "boostp_out", "vss", "dbp"),
@@ -64,26 +66,35 @@ def pair_tail():
     return [unit("XMPT", 88, 2, 44, "vdd", "tail", "ib")]
 
 
-def pmos_bias():
+# Boost amplifiers over the input pair, each pair in common centroid with 2/1 halves
+def boost():
     return [
-        unit("XMPB", 2, 2, 1, "ib", "vdd", "ib"),
-        unit("XMPN", 2, 2, 1, "vfg", "vdd", "ib"),
-        unit("XMPCB", 0.3, 6, 1, "vbpc", "vdd", "vbpc"),
         unit("XMBT1", 2, 2, 1, "btn", "vdd", "ib"),
-        # boost pairs in common centroid, each half 2/1
         unit("XMBA1_0", 2, 1, 1, "boostn_out", "btn", "foldn"),
         unit("XMBR1_0", 2, 1, 1, "dbn", "btn", "vfref"),
         unit("XMBR1_1", 2, 1, 1, "dbn", "btn", "vfref"),
         unit("XMBA1_1", 2, 1, 1, "boostn_out", "btn", "foldn"),
-        unit("XMBT2", 2, 2, 1, "btp", "vdd", "ib"),
         unit("XMBA2_0", 2, 1, 1, "boostp_out", "btp", "foldp"),
         unit("XMBR2_0", 2, 1, 1, "dbp", "btp", "vfref"),
         unit("XMBR2_1", 2, 1, 1, "dbp", "btp", "vfref"),
         unit("XMBA2_1", 2, 1, 1, "boostp_out", "btp", "foldp"),
-        unit("XMPS1", 6, 2, 3, "topn", "vdd", "load_gate"),
-        unit("XMPS2", 6, 2, 3, "topp", "vdd", "load_gate"),
-        unit("XMPC1", 8, 1, 1, "outn", "topn", "vbpc"),
-        unit("XMPC2", 8, 1, 1, "outp", "topp", "vbpc"),
+        unit("XMBT2", 2, 2, 1, "btp", "vdd", "ib"),
+    ]
+
+
+# PMOS loads: the cascodes' 4/1 halves (a, b) around the sources' single 2/2 fingers (A, B), in
+# a b A B B D A A B b a, so that all four groups share the centre finger as their centroid
+def loads():
+    sources = {"A": [unit(f"XMPS1_{index}", 2, 2, 1, "topn", "vdd", "load_gate") for index in range(3)],
+               "B": [unit(f"XMPS2_{index}", 2, 2, 1, "topp", "vdd", "load_gate") for index in range(3)],
+               "a": [unit(f"XMPC1_{index}", 4, 1, 1, "outn", "topn", "vbpc") for index in range(2)],
+               "b": [unit(f"XMPC2_{index}", 4, 1, 1, "outp", "topp", "vbpc") for index in range(2)]}
+    count = iter(range(3))
+    sources["D"] = lambda: dummy(f"XDL{next(count)}", 2, 2, 1, "vdd")
+    return arrange("DabABBDAABbaD", sources) + [
+        unit("XMPB", 2, 2, 1, "ib", "vdd", "ib"),
+        unit("XMPN", 2, 2, 1, "vfg", "vdd", "ib"),
+        unit("XMPCB", 0.3, 6, 1, "vbpc", "vdd", "vbpc"),
         unit("XMPA", 1.5, 2, 1, "cmref", "vdd", "cmref"),
         unit("XMPXA", 0.75, 2, 1, "cmref", "vdd", "cmfb_out"),
         unit("XMPXR", 0.75, 2, 1, "cmfb_out", "vdd", "cmref"),
@@ -118,13 +129,14 @@ GUARDS = {"vcms": "vss"}
 # Source and drain tracks named here come first, in this order, so that a quiet
 # track runs between the two fold nodes and vcms runs outermost.
 ROWS = [
-    ("sinks", "nmos", sinks, ["foldn", "vss", "foldp"]),
     ("nmos_bias", "nmos", nmos_bias, []),
     ("cmfb_tail", "nmos", cmfb_tail, []),
+    ("sinks", "nmos", sinks_and_cascodes, ["foldn", "vss", "foldp"]),
     ("input_pair_lower", "pmos", lambda: input_pair(0), ["foldn", "tail", "foldp"]),
     ("input_pair_upper", "pmos", lambda: input_pair(1), ["foldn", "tail", "foldp"]),
+    ("boost", "pmos", boost, ["foldn", "vdd", "foldp"]),
     ("pair_tail", "pmos", pair_tail, []),
-    ("pmos_bias", "pmos", pmos_bias, []),
+    ("loads", "pmos", loads, []),
     ("pseudo_resistors", "pmos", pseudo_resistors, PSEUDO_ORDER),
 ]
 
