@@ -692,3 +692,134 @@ class Row:
         nets = {net for item in self.units for net in item.strips if net is not None} | {self.rail}
         guarded = len(nets & set(self.guards or {}))
         return RING + 1.0 + 1.0 + Channel.PITCH * (len(nets) + 2 * guarded - 1) + 0.15
+
+
+def row_width(layout, kind, units):
+    """Length of a row of units as Row places them, from the first diffusion or tie to the last diffusion."""
+    total = 0.0
+    for index, item in enumerate(units):
+        body, _ = outline(layout, kind, w=item.w, l=item.l, ng=item.ng)
+        total += (1.0 if item.own_well else 0.0) + body.width()
+        if index < len(units) - 1:
+            total += WELL_GAP if item.own_well else SPACING
+    return total
+
+
+def strip_offsets(layout, kind, units):
+    """Centres of every source and drain strip of a row of units, from the row's start."""
+    offsets = []
+    x = 0.0
+    for item in units:
+        body, metal = outline(layout, kind, w=item.w, l=item.l, ng=item.ng)
+        offsets += [x + box.center().x - body.left for box in metal]
+        x += body.width() + SPACING
+    return offsets
+
+
+class DoubleRow:
+    """Two rows of devices that share one source and drain channel between them, in one guard ring.
+
+    The lower row's gates go to a channel below it and the upper row's to a channel above it. Both rows
+    are centred on x, and the upper one is shifted sideways until none of its strips stands over a strip
+    of the lower one, because both drop onto the shared tracks on Metal1.
+    """
+
+    CLEARANCE = 0.5
+
+    def __init__(self, canvas, kind, lower, upper, y, order, guards=None, x=0.0):
+        self.canvas = canvas
+        self.kind = kind
+        self.lower = lower
+        self.upper = upper
+        self.units = lower + upper
+        self.y = y
+        self.order = order
+        self.guards = guards
+        self.centre = x
+        self.rail = "vss" if kind == "nmos" else "vdd"
+
+    def _gate_nets(self, units):
+        nets = []
+        for item in units:
+            if item.gate not in nets:
+                nets.append(item.gate)
+        return nets
+
+    def _sd_nets(self):
+        nets = list(self.order) + ([self.rail] if self.rail not in self.order else [])
+        for item in self.units:
+            nets += [net for net in item.strips if net is not None and net not in nets]
+        return nets
+
+    def _tracks(self, nets):
+        guarded = len(set(nets) & set(self.guards or {}))
+        return len(nets) + 2 * guarded
+
+    def depth(self):
+        """Height from the ring's bottom edge to the lower devices."""
+        return RING + 1.0 + 0.15 + Channel.PITCH * (self._tracks(self._gate_nets(self.lower)) - 1) + 1.2
+
+    def _place_row(self, units, x, y):
+        devices = []
+        for item in units:
+            device = mos(self.canvas, self.kind, x, y, item.w, item.l, item.ng)
+            devices.append((item, device))
+            x = device.active.right + SPACING
+        return devices
+
+    def place(self):
+        layout = self.canvas.layout
+        lower_x = self.centre - row_width(layout, self.kind, self.lower) / 2
+        self.lower_devices = self._place_row(self.lower, lower_x, self.y)
+        lower_top = max(d.active.top for _, d in self.lower_devices)
+        self.sd_y = lower_top + 1.0
+        upper_y = self.sd_y + Channel.PITCH * (self._tracks(self._sd_nets()) - 1) + 1.0
+
+        # shift the upper row until its strips clear the lower row's
+        taken = [strip.center().x for _, device in self.lower_devices for strip in device.strips]
+        upper_x = self.centre - row_width(layout, self.kind, self.upper) / 2
+        offsets = strip_offsets(layout, self.kind, self.upper)
+        shift = 0.0
+        while any(abs(upper_x + shift + offset - x) < self.CLEARANCE for offset in offsets for x in taken):
+            shift = round(shift + 0.05, 3)
+        self.upper_devices = self._place_row(self.upper, upper_x + shift, upper_y)
+
+        devices = [d for _, d in self.lower_devices + self.upper_devices]
+        self.left = min(d.active.left for d in devices)
+        self.right = max(d.active.right for d in devices)
+        self.top = max(d.active.top for d in devices)
+
+    def wire(self):
+        self.sd = Channel(self.canvas, self.sd_y, self._sd_nets(), guards=self.guards)
+        lower_bottom = min(d.active.bottom for _, d in self.lower_devices)
+        self.lower_gate = Channel(self.canvas, lower_bottom - 1.2, self._gate_nets(self.lower), step=-1,
+                                  guards=self.guards)
+        self.upper_gate = Channel(self.canvas, self.top + 1.2, self._gate_nets(self.upper), guards=self.guards)
+
+        # lower strips drop up, upper strips down, gates outward
+        for devices, gates, side in ((self.lower_devices, self.lower_gate, "bottom"),
+                                     (self.upper_devices, self.upper_gate, "top")):
+            for item, device in devices:
+                for strip, net in zip(device.strips, item.strips):
+                    if net is not None:
+                        self.sd.drop(net, strip.center().x, strip.top if side == "bottom" else strip.bottom)
+                pad = gate_strap(self.canvas, device, side)
+                gates.drop(item.gate, pad.center().x, pad.bottom if side == "bottom" else pad.top)
+
+        # guard ring around devices and channels
+        low = self.lower_gate.span()[0]
+        high = self.upper_gate.span()[1]
+        self.ring = (self.left - RING_MARGIN - RING, low - 1.0 - RING, self.right + RING_MARGIN + RING,
+                     high + 1.0 + RING)
+        x1, y1, x2, y2 = self.ring
+        tap_ring(self.canvas, x1, y1, x2, y2, "n" if self.rail == "vdd" else "p", RING)
+        via_at(self.canvas, x1 + RING / 2, self.sd.tracks[self.rail], "Metal1", "Metal2")
+        self.sd.reach[self.rail].append(x1 + RING / 2)
+        for channel in self.channels():
+            for y, guard, _ in channel.guards:
+                if guard == self.rail:
+                    via_at(self.canvas, x1 + RING / 2, y, "Metal1", "Metal2")
+                    channel.guard_reach[guard].append(x1 + RING / 2)
+
+    def channels(self):
+        return [self.sd, self.lower_gate, self.upper_gate]
