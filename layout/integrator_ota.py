@@ -28,10 +28,10 @@ def cmfb_tail():
 
 
 # Sink bias, boost loads and the CMFB pair, whose halves (0.5/1 each) stand in common centroid under the
-# spine between the sense capacitors
+# spine between the sense capacitors. XMNF2's 15 fingers are split 7 and 8 to keep the pair on the spine.
 def bias():
     return [
-        unit("XMNF2", 150, 1, 15, "vfref", "vfg", "vfg"),
+        unit("XMNF2_0", 70, 1, 7, "vfref", "vfg", "vfg"),
         unit("XMBL1", 1, 2, 1, "boostn_out", "vss", "dbn"),
         unit("XMBD1", 1, 2, 1, "dbn", "vss", "dbn"),
         unit("XMNF1", 2, 2, 1, "vfref", "vss", "vfg"),
@@ -42,6 +42,7 @@ def bias():
         unit("XMNM", 1, 2, 1, "vbpc", "vss", "vfg"),
         unit("XMBD2", 1, 2, 1, "dbp", "vss", "dbp"),
         unit("XMBL2", 1, 2, 1, "boostp_out", "vss", "dbp"),
+        unit("XMNF2_1", 80, 1, 8, "vfref", "vfg", "vfg"),
     ]
 
 

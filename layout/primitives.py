@@ -548,6 +548,7 @@ def interleave(pattern, a, b):
     taken = {"A": iter(a), "B": iter(b)}
     return [next(taken[side]) for side in pattern]
 
+
 def chain(name, width, length, nodes, gate, passes=1):
     """Segments of width/length in series on one gate, abutted so that neighbours share their diffusion.
 
@@ -562,20 +563,20 @@ def chain(name, width, length, nodes, gate, passes=1):
     return Unit(name, width * fingers, length, fingers, strips, gate)
 
 
-def centroid(counts, columns, dummy="D", ring=False):
+def centroid(counts, columns, filler="D", ring=False):
     """Grid of group labels, bottom row first, in which every group has its centroid at the grid's centre.
 
     counts maps each label to its number of units, in the order of preference for the outer places.
-    Cells that no group fills take the dummy label. Every cell and its reflection through the centre get
+    Cells that no group fills take the filler label. Every cell and its reflection through the centre get
     the same label, so a group with an odd count needs the centre cell of a grid with an odd number of
-    cells. With ring, a border of dummies surrounds the grid.
+    cells. With ring, a border of filler cells surrounds the grid.
     """
     total = sum(counts.values())
     rows = -(-total // columns)
     size = rows * columns
     remaining = dict(counts)
     if size > total:
-        remaining[dummy] = remaining.get(dummy, 0) + size - total
+        remaining[filler] = remaining.get(filler, 0) + size - total
     odd = [label for label, count in remaining.items() if count % 2]
     if len(odd) != size % 2:
         raise ValueError(f"no common centroid for {counts} on {columns} columns")
@@ -586,8 +587,8 @@ def centroid(counts, columns, dummy="D", ring=False):
     pairs = {label: count // 2 for label, count in remaining.items()}
     wanted = dict(pairs)
 
-    # spare dummies take the outer pairs, then the groups follow in turn by their share still open
-    order = [dummy] * pairs.pop(dummy, 0) if dummy not in counts else []
+    # spare cells take the outer pairs, then the groups follow in turn by their share still open
+    order = [filler] * pairs.pop(filler, 0) if filler not in counts else []
     while any(pairs.values()):
         label = max((label for label in pairs if pairs[label]), key=lambda label: pairs[label] / wanted[label])
         pairs[label] -= 1
@@ -598,7 +599,8 @@ def centroid(counts, columns, dummy="D", ring=False):
         grid[rows - 1 - row][columns - 1 - column] = label
 
     if ring:
-        grid = [[dummy] * (columns + 2)] + [[dummy] + line + [dummy] for line in grid] + [[dummy] * (columns + 2)]
+        border = [filler] * (columns + 2)
+        grid = [border] + [[filler] + line + [filler] for line in grid] + [list(border)]
     return grid
 
 

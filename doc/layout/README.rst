@@ -10,7 +10,8 @@ Building and checking
 
 Run ``make layout`` to write ``build/layout/CELL.gds`` for each cell, and ``make layout-png`` to renew the
 pictures in this folder. The drawing of each cell is in ``layout/CELL.py``, and the shared functions (PCells,
-rectangles and paths on named layers, via stacks, tie rings, channels of tracks and port labels) are in
+rectangles and paths on named layers, via stacks, tie rings, channels of tracks with vss guards, port labels,
+matched units, chains of series segments, common-centroid grids, and single and double rows of devices) are in
 ``layout/primitives.py``. You check the cells with::
 
     signoff run signoff/camdelta_core.toml --only drc,lvs,pex -v
@@ -40,10 +41,11 @@ Cells
      - 21.5
    * - integrator_ota
      - 53 MOS and four MIM capacitors
-     - one row per device group in its own guard ring (input pair, folding sinks, bias and CMFB pair, tail,
-       pseudo-resistor pairs, PMOS loads and boost pairs), nets on horizontal buses to a vertical spine
-     - 33127
-     - 1585
+     - eight levels centred on a spine of Metal3 columns, each in its own guard ring (CMFB tail, bias and CMFB
+       pair, pseudo-resistor pairs, sinks and NMOS cascodes, input pair, boost amplifiers, pair tail, PMOS
+       loads), capacitors over the rows beside the spine
+     - 15262
+     - 866.3
    * - idac
      - 54 MOS and rppd halves
      - steering logic, N mirror and P mirror stacked, supplies and switch lines on Metal4 risers
@@ -56,11 +58,44 @@ cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CE
 Matching in the OTA
 -------------------
 
-The input pair is drawn as sixteen 2 x 10/1 units, interleaved ABBA, with a dummy unit tied to vdd at each end.
-The folding sinks are ten 5 x 2/2 units, alternated, with a dummy tied to vss at each end. The CMFB pair and both
-boost pairs are split into halves placed ABBA. The CMFB loop's break point (cmfb_out, load_gate) and the two
-boost loops' break points (boostn_out, boostn_gate, boostp_out, boostp_gate) are separate pins, joined in
+The OTA is drawn as eight levels stacked over each other and centred on a spine of Metal3 columns. The n half's
+nets (foldn, outn, boostn_out and the like) have their columns left of the shared ones and the p half's nets
+have theirs mirrored on the right, so the tracks of both halves run the same lengths. The CMFB tail, the sinks
+and the pair tail are double rows, whose lower and upper rows share one source and drain channel. The sinks and
+NMOS cascodes sit directly under the input pair and the boost amplifiers directly over it, which keeps foldn
+and foldp to 52.8 and 59.8 fF of wiring.
+
+The groups are placed as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - order
+     - dummies
+   * - input pair, sixteen 2 x 10/1 units
+     - ABBAABBAABBAABBA
+     - one finger tied to vdd at each end
+   * - folding sinks XMNS1/2 (A, B), ten 5 x 2/2 units, and NMOS cascodes XMNC1/2 (a, b), 2/1 halves
+     - ABBAABBAAB folded over two rows with the cascodes as a cross quad at the end, A B B A A a b under
+       B A A B B b a
+     - one finger tied to vss at each row end
+   * - PMOS sources XMPS1/2 (A, B) and cascodes XMPC1/2 (a, b), 2/2 fingers and 4/1 halves
+     - a b A B B D A A B b a, all four centred on the middle dummy
+     - one finger tied to vdd at each end and in the middle
+   * - CMFB pair and both boost pairs, halves
+     - ABBA
+     - none
+
+The CMFB pair stands in the bias level under the spine, between the sense capacitors XCSN and XCSP. vcms runs
+between two vss tracks in every channel it uses and between two vss columns in the spine, and the sense
+capacitors' bottom plates lie over a vss plane on Metal4. The extracted sense node couples 1.44 fF to outn,
+1.43 fF to outp and 0.12 fF to dbp. The CMFB loop's break point (cmfb_out, load_gate) and the two boost loops'
+break points (boostn_out, boostn_gate, boostp_out, boostp_gate) are separate pins, joined in
 ip/integrator.spice.
+
+The OTA's area and wiring in the table come from a run of the core configuration on this drawing, not from
+the CI run.
 
 Matching in the DAC
 -------------------
