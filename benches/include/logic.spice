@@ -1,6 +1,8 @@
 * Channel logic through d_cosim, with 160 kHz clock
 
-Vclk clk 0 pulse(0 {vdd} 0 2n 2n 3.123u 6.25u)
+* Edges of 100 ns: after each breakpoint ngspice restarts from a step of a tenth of the edge, so 2 ns edges cost
+* about 19 time points an edge. The logic switches at mid-edge, so every output moves 49 ns later.
+Vclk clk 0 pulse(0 {vdd} 6.201u 100n 100n 3.025u 6.25u)
 
 Aadc [clk rst_n q_logic] [d_clk d_rst_n d_q] to_logic
 Alogic [d_clk d_rst_n d_q] [d_strobe d_cmp_rst d_int_rst d_dac_pos d_dac_neg c4 c3 c2 c1 c0 code_valid overflow] null logic
