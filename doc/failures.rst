@@ -382,3 +382,28 @@ configuration's bench list. In the CI run at that commit signoff still started t
 model bench about 6 minutes later, with every other bench, so the list's order does not set the start order. The
 order was kept, since it changes nothing; the run took 27.0 minutes on 8 cores (37.5 at commit d1d1cc0, whose
 order was the old one, and 33.6 at commit 85bbf9d, with the new one), and the spread was not traced to a cause.
+
+CI's CPU time with the model-row fault
+--------------------------------------
+
+With the circuit fault aimed at model_agreement in CI, the model bench runs three more times, once at each
+corner, and each run holds a 105-cycle channel transient of about 17 CPU-minutes. CI then needs about 55 to 65
+CPU-minutes more than its 108 to 134, against a budget of 150. A channel run spends 88 to 90 % of its time in
+evaluating the devices (``rusage all`` on an 8-cycle transfer run at tt: 82 of 95 s), at 2.9 Newton iterations a
+time point and about 680 time points a sample, so only fewer time points or iterations help. These attempts were
+measured:
+
+- Clock edges of 100 ns instead of 2 ns. About half of the time points sat within 10 ns after a clock edge,
+  because ngspice restarts from a tenth of the edge time after each breakpoint and then doubles its step back to
+  1 us, about 19 points an edge even where nothing switches. With 100 ns edges an 8-cycle run at tt took 4568
+  instead of 5472 time points, 14779 instead of 16412 iterations and 86 instead of 95 CPU-seconds; with 500 ns
+  edges 3883 points, 13410 iterations and 85 s. The 100 ns edge is kept, placed so that the logic's threshold
+  crossing stays where it was. The codes at +55 and -30 nA at tt, ss and ff are those of the 2 ns clock. The
+  run at ff and +55 nA is a marginal case: the second layout pass of the OTA alone moves two of its 32 codes by
+  one sample (same window mean), with either clock.
+- The dac_charge bench measures one cycle of each code after one to settle (410 instead of 610 us), since the
+  two measured cycles of a code differed by less than 0.001 % FS. A run at ss and 0 C took 485 instead of 696
+  time points but only 15.8 instead of 17.3 CPU-seconds, because its operating point takes 8.7 s: the direct
+  solution fails and dynamic gmin stepping completes it. Source stepping (7.1 s) and 1000 direct iterations
+  (9.3 s) saved little, and a nodeset on the sense node and the outputs none. Over four samples at ss and 0 C the
+  largest error is unchanged (0.45291 % FS) and the code -5 errors moved by 0.0002 % FS.
