@@ -6,7 +6,10 @@ integrator differential loop gain and electrode pole
 .param iin=0
 * The CMFB sense node is held by pseudo-resistors of hundreds of gigaohms at
 * the slow corner, so the current tolerance is tightened for the operating point.
-.option method=gear reltol=1e-4 abstol=1e-14
+* Source stepping gets 1000 iterations a step (itl2) and gmin stepping is skipped
+* (gminsteps=0). With the defaults every stepping method failed at ss and the
+* transient fallback left the sense node 10 mV off its DC state.
+.option method=gear reltol=1e-4 abstol=1e-14 itl2=1000 gminsteps=0
 
 * supply and references
 Vdd vdd 0 {vdd}
@@ -45,11 +48,24 @@ let vod = (v(outap)-v(outan))*1e3
 echo "cm_error_mv = $&cm_error"
 echo "vod_mv = $&vod"
 
+* refuse a wrong operating point, since ngspice falls back to a transient one without an error
+if abs(cm_error) > 50 | abs(vod) > 300
+  echo "error: operating point off (output common mode $&cm_error mV from vocm, outputs $&vod mV apart)"
+  quit 1
+end
+
+* Rebuild the circuit before each analysis. An operating point repeated without a
+* rebuild starts from the last solution, and at ss it found the sense node at 0.06 V
+* with both outputs near the supply.
+
 * voltage injection
+reset
 ac dec 20 1 100meg
 let tv = -(v(outap)-v(outan))/(v(outbp)-v(outbn))
+set voltage_plot = $curplot
 
 * current injection
+reset
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
@@ -59,7 +75,7 @@ let idiff = (i(vinjp)-i(vinjn))/2
 let ti = -(1 + idiff)/idiff
 
 * write both ratios
-let tv = ac1.tv
+let tv = {$voltage_plot}.tv
 let tv_re = real(tv)
 let tv_im = imag(tv)
 let ti_re = real(ti)
@@ -69,8 +85,9 @@ set wr_vecnames
 wrdata loop.dat tv_re tv_im ti_re ti_im
 
 * differential part of the signal current that reaches Cint, loop closed
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
+reset
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
 alter @isig[acmag] = 1
 ac dec 50 10 10meg
 let h = mag(i(vcintp)-i(vcintn))
