@@ -3,8 +3,11 @@ integrator dc gain, output swing and supply current
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
 .include ip/integrator.spice
-* Tight tolerance, because the input difference is a few microvolts.
-.option method=gear reltol=1e-5
+* The input difference is a few microvolts, so vntol is 10 nV. reltol stays at
+* 1e-4: with 1e-5 no stepping method found the operating point at ss, and the
+* transient fallback left the inputs 7 mV off, to settle through the 10 MOhm
+* electrode resistance in about 10 ms while the ramps ran.
+.option method=gear reltol=1e-4 vntol=1e-8
 .param iin=2n
 .csparam ramp_current={iin}
 

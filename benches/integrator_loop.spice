@@ -8,7 +8,7 @@ integrator differential loop gain and electrode pole
 * the slow corner, so the current tolerance is tightened for the operating point.
 * Source stepping gets 1000 iterations a step (itl2) and gmin stepping is skipped
 * (gminsteps=0). With the defaults every stepping method failed at ss and the
-* transient fallback left the sense node 10 mV off its DC state.
+* transient fallback left the circuit unsettled.
 .option method=gear reltol=1e-4 abstol=1e-14 itl2=1000 gminsteps=0
 
 * supply and references

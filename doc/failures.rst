@@ -382,3 +382,26 @@ configuration's bench list. In the CI run at that commit signoff still started t
 model bench about 6 minutes later, with every other bench, so the list's order does not set the start order. The
 order was kept, since it changes nothing; the run took 27.0 minutes on 8 cores (37.5 at commit d1d1cc0, whose
 order was the old one, and 33.6 at commit 85bbf9d, with the new one), and the spread was not traced to a cause.
+
+Integrator loop bench operating point at the slow corner
+--------------------------------------------------------
+
+At the slow corner gmin and source stepping both failed on integrator_loop, and the transient fallback ended in an
+unsettled state with 4.4 nA still flowing into each Cint, where the bench printed an output common-mode error of
+7.2 mV. With
+1000 iterations a source step (itl2) and no gmin stepping, as in the noise bench, the operating point converges at
+every corner. Each later analysis then repeated the operating point from the last solution, and at the slow corner
+that ended with the sense node at 0.06 V and both outputs near the supply, which took the loop gain at 1 Hz from
+33 dB to -40 dB. The deck now rebuilds the circuit before each analysis, so every analysis starts from the checked
+state. The margin and the electrode pole are unchanged (94.1 degrees and 14.96 us at ss), and the output common-mode
+error at ss is now 5.9 mV. This is the circuit's own DC state: a 4 s transient from reset at ss reached 5.4 mV
+after about 1 s.
+
+Integrator DC bench operating point at the slow corner
+------------------------------------------------------
+
+With reltol at 1e-5, integrator_dc found no operating point at the slow corner even with the reset closed, and the
+transient fallback left the inputs 7 mV above 0.35 V. They settle through the electrodes' 10 MOhm in about 10 ms,
+so they were still moving during the gain and swing ramps. At reltol 1e-4 with vntol at 10 nV the operating point
+converges by gmin stepping at every corner. The slow corner's swing rose from 0.307 and 0.315 V to 0.322 and 0.321
+V per side, and the gain moved by 0.1 dB at every corner.
