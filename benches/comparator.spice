@@ -42,10 +42,8 @@ cq q 0 10f
 set num_threads=1
 
 * offset from the strobe that first flips q on each ramp
-* Steps are held to 10 ns, half the default. With 20 ns two mismatch samples at
-* ss stopped with "timestep too small" on ib at a strobe edge.
 echo "running offset ramps"
-tran 20n 132u 0 10n
+tran 20n 132u
 let half = supply/2
 let t_ramp_up = 0
 let t_ramp_dn = 0

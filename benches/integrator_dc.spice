@@ -66,7 +66,7 @@ meas tran vod_late find vod_ramp at=1m
 let cint_pf = 2 * ramp_current * 0.5m / (vod_late - vod_early) * 1e12
 echo "cint_pf = $&cint_pf"
 
-* gain and swing for each output direction
+* gain, swing and output common mode at 0.6 V for each output direction
 foreach direction 1 -1
   if $direction < 0
     alterparam iin=-2n
@@ -86,12 +86,15 @@ foreach direction 1 -1
   meas tran vod_drop find vod at=t_drop
   meas tran t_06 when vod=0.6 rise=1
   meas tran gain_06 find again at=t_06
+  let cm_ramp = ((v(outp)+v(outn))/2 - v(vocm))*1e3
+  meas tran cm_06 find cm_ramp at=t_06
   let swing = vod_drop/2
   if $direction > 0
     echo "gain_db = $&gain_ref"
   end
   echo "swing_{$case}_v = $&swing"
   echo "gain_swing_{$case}_db = $&gain_06"
+  echo "cm_error_swing_{$case}_mv = $&cm_06"
 end
 .endc
 .end
