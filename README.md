@@ -42,6 +42,7 @@ real-number model with its parameters from the model bench's own block runs at t
 | input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | at least 55 deg | 76.91 | 65.26 | 67.25 | met |
 | integrator loop phase margin with the electrode (integrator_phase_margin) | at least 55 deg | 93.79 | 94.09 | 93.38 | met |
 | gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 75.9 | 75.6 | 79.78 | met |
+| integrator output common mode less vocm, DC with the reset open (integrator_cm_error, the project's own row, `signoff sim` at commit 3d570df) | within 2.5 mV | -0.70 | 5.89 | 1.31 | missed at ss, pending |
 | input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2217 | | met |
 | total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.24 (9.889 + 0.3521) | | | met |
 | SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 72.33 | 72.17 | 73.06 | met (stretch met) |
@@ -132,6 +133,9 @@ Fixed-seed mismatch spreads, recorded outside CI on the extracted core:
 
 Two of the comparator's 40 samples at ss (26 and 37) stopped with "timestep too small" on its bias input during
 the offset ramp, so `make comparator-offset` ends with an error and their offsets are missing from the figures.
+Steps held to 10 ns let both run (0.5 and 3.25 mV), but the same stop then met samples 15 and 23 at ss and 24 at
+ff. Reltol 1e-5, itl4 = 100, abstol 10 pA, gmin 10 pS, minbreak 10 ps, first-order gear and 5 or 40 fF on the
+bias input each left one or more of these five samples stopping at a strobe edge, so the cause is not settled.
 The integrator's output common mode spreads by -30 to +27 mV (sigma 12.9 mV) over the same 40 samples of the
 input offset bench.
 
