@@ -172,8 +172,6 @@ def run_signoff(config_path, benches, out, extra=()):
 
 def crossed(benches):
     config = load_configuration()
-    available = {bench["name"] for bench in config["bench"]}
-    benches = [name for name in benches if name in available]
     path = OUT / "crossed.toml"
     write_configuration(path, config, crossed_corners(), benches, crossed_rows(config, benches))
     corners = ",".join(name for name, *_ in CROSSED)

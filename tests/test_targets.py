@@ -181,3 +181,24 @@ def test_bad_post_log_fails(tmp_path, text):
 def test_missing_post_log_fails(tmp_path):
     with pytest.raises(targets.TargetError, match="missing"):
         targets.step_figures(tmp_path, CASES[1:])
+
+
+def test_crossed_runs_the_block_only_benches(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(targets, "OUT", tmp_path)
+    monkeypatch.setattr(targets, "load_configuration", lambda: dict(CONFIG, corner=[]))
+    monkeypatch.setattr(targets, "run_signoff", lambda path, benches, out, extra=(): ran.append(list(benches)))
+    (tmp_path / "crossed" / "spec").mkdir(parents=True)
+    (tmp_path / "crossed" / "spec" / "table.md").write_text("table\n")
+    targets.crossed(["integrator_dc", "noise"])
+    assert ran == [["integrator_dc", "noise"]]
+    written = tomllib.loads((tmp_path / "crossed.toml").read_text())
+    assert {bench["name"] for bench in written["bench"]} == {"integrator_dc", "noise"}
+
+
+def test_crossed_refuses_an_unknown_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(targets, "OUT", tmp_path)
+    monkeypatch.setattr(targets, "load_configuration", lambda: dict(CONFIG, corner=[]))
+    monkeypatch.setattr(targets, "run_signoff", lambda *arguments: pytest.fail("ran an unknown bench"))
+    with pytest.raises(targets.TargetError):
+        targets.crossed(["integrator_dc", "no_such_bench"])
