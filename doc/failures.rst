@@ -405,3 +405,12 @@ transient fallback left the inputs 7 mV above 0.35 V. They settle through the el
 so they were still moving during the gain and swing ramps. At reltol 1e-4 with vntol at 10 nV the operating point
 converges by gmin stepping at every corner. The slow corner's swing rose from 0.307 and 0.315 V to 0.322 and 0.321
 V per side, and the gain moved by 0.1 dB at every corner.
+
+Crossed-corner target without its block benches
+-----------------------------------------------
+
+``make crossed`` kept only the benches named in the main configuration, so once integrator_dc, comparator and
+idac_unit had moved to the recorded targets' own list, it skipped them without a message and reported the other
+benches alone. The target now runs every bench it is given and stops on a name that neither list holds. At the
+eight crossed corners integrator_dc and comparator then ran with every operating point converged without the
+transient fallback, as did integrator_loop, ota_cmfb_loop and boost_loop.
