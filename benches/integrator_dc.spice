@@ -3,8 +3,11 @@ integrator dc gain, output swing and supply current
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
 .include ip/integrator.spice
-* Tight tolerance, because the input difference is a few microvolts.
-.option method=gear reltol=1e-5
+* The input difference is a few microvolts, so vntol is 10 nV. reltol stays at
+* 1e-4: with 1e-5 no stepping method found the operating point at ss, and the
+* transient fallback left the inputs 7 mV off, to settle through the 10 MOhm
+* electrode resistance in about 10 ms while the ramps ran.
+.option method=gear reltol=1e-4 vntol=1e-8
 .param iin=2n
 .csparam ramp_current={iin}
 
@@ -63,7 +66,7 @@ meas tran vod_late find vod_ramp at=1m
 let cint_pf = 2 * ramp_current * 0.5m / (vod_late - vod_early) * 1e12
 echo "cint_pf = $&cint_pf"
 
-* gain and swing for each output direction
+* gain, swing and output common mode at 0.6 V for each output direction
 foreach direction 1 -1
   if $direction < 0
     alterparam iin=-2n
@@ -83,12 +86,15 @@ foreach direction 1 -1
   meas tran vod_drop find vod at=t_drop
   meas tran t_06 when vod=0.6 rise=1
   meas tran gain_06 find again at=t_06
+  let cm_ramp = ((v(outp)+v(outn))/2 - v(vocm))*1e3
+  meas tran cm_06 find cm_ramp at=t_06
   let swing = vod_drop/2
   if $direction > 0
     echo "gain_db = $&gain_ref"
   end
   echo "swing_{$case}_v = $&swing"
   echo "gain_swing_{$case}_db = $&gain_06"
+  echo "cm_error_swing_{$case}_mv = $&cm_06"
 end
 .endc
 .end
