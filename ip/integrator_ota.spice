@@ -71,23 +71,24 @@ XMPC2 outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u
 * 0.5 pF per side, 2 % of Cint
 XCSP outp vcms cap_cmim w=18.26u l=18.26u
 XCSN outn vcms cap_cmim w=18.26u l=18.26u
-* 4/0.5, four back-to-back pairs per side: near-linear over +-0.3 V
-XMRP1 outp prp1 prp1 prp1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP2 prp2 prp1 prp1 prp1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP3 prp2 prp3 prp3 prp3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP4 prp4 prp3 prp3 prp3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP5 prp4 prp5 prp5 prp5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP6 prp6 prp5 prp5 prp5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP7 prp6 prp7 prp7 prp7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRP8 vcms prp7 prp7 prp7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN1 outn prn1 prn1 prn1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN2 prn2 prn1 prn1 prn1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN3 prn2 prn3 prn3 prn3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN4 prn4 prn3 prn3 prn3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN5 prn4 prn5 prn5 prn5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN6 prn6 prn5 prn5 prn5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN7 prn6 prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRN8 vcms prn7 prn7 prn7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 12/0.5, four back-to-back pairs per side: near-linear over +-0.3 V. About 38 fA of gate and junction
+* leakage leaves the sense node at 0 C, so the chains are kept wide to hold its drop to a few mV.
+XMRP1 outp prp1 prp1 prp1 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP2 prp2 prp1 prp1 prp1 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP3 prp2 prp3 prp3 prp3 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP4 prp4 prp3 prp3 prp3 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP5 prp4 prp5 prp5 prp5 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP6 prp6 prp5 prp5 prp5 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP7 prp6 prp7 prp7 prp7 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRP8 vcms prp7 prp7 prp7 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN1 outn prn1 prn1 prn1 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN2 prn2 prn1 prn1 prn1 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN3 prn2 prn3 prn3 prn3 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN4 prn4 prn3 prn3 prn3 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN5 prn4 prn5 prn5 prn5 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN6 prn6 prn5 prn5 prn5 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN7 prn6 prn7 prn7 prn7 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRN8 vcms prn7 prn7 prn7 sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * cmfb amplifier, drives the loads through load_gate
 * Tail as four 20/2 segments, 2.5 times XMNF1. A single 2 um device ran 10 to

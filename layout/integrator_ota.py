@@ -58,7 +58,7 @@ def pseudo_resistors():
         side_units = []
         for pair in range(4):
             strips = nodes[2 * pair:2 * pair + 3]
-            side_units.append(Unit(f"XMR{side.upper()}{2 * pair + 1}", 8, 0.5, 2,
+            side_units.append(Unit(f"XMR{side.upper()}{2 * pair + 1}", 24, 0.5, 2,
                                    strips if side == "n" else strips[::-1], strips[1], own_well=strips[1]))
         units += side_units if side == "n" else side_units[::-1]
     return units
