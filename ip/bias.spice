@@ -45,7 +45,7 @@ XMNC2a pb_d iref mnc2_m vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=3
 XMNC2b mnc2_m iref nn_x vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
 * PMOS mirror, stacked diodes, degenerated like the DAC's P unit
-* 190 squares: 495 kOhm, as in the DAC's P unit
+* 20 segments of 48 by 0.5 um, about 1920 squares: 495 kOhm, as in the DAC's P unit
 XRP0 vdd pb_s0 vss rppd w=0.5u l=48u b=19
 * 90/10 in deep weak inversion, a copy of the DAC's P unit
 XMP0 pb_x pb_x pb_s0 vdd sg13_lv_pmos w=90u l=10u ng=10 as=30.6p ad=30.6p ps=186.8u pd=186.8u

@@ -31,7 +31,7 @@ XMNC1 nsw iref_n nunit_x vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.
 * The pair runs in weak inversion (W/L = 9) to keep Vsg, and with it the gate tunnelling current
 * that the reference must also supply, small. The 495 kOhm degeneration then cuts the pair's
 * flicker noise and Vt mismatch instead.
-* 190 squares: 495 kOhm, cuts the pair's flicker and VT mismatch
+* 20 segments of 48 by 0.5 um, about 1920 squares: 495 kOhm, cuts the pair's flicker and VT mismatch
 XRP0 vdd pref_s vss rppd w=0.5u l=48u b=19
 * 90/10, W/L 9 in deep weak inversion: 900 um2, gate leakage near 0.05 %
 XMP0 pref_x pref_x pref_s vdd sg13_lv_pmos w=90u l=10u ng=10 as=30.6p ad=30.6p ps=186.8u pd=186.8u
