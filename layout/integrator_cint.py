@@ -4,12 +4,33 @@ from layout.primitives import Canvas, mim, run, stub, via
 
 UNIT = 64.55
 GAP = 3.0
-TAB = 4.0
 BUS = 2.0
-BUS_PITCH = 4.0
+TOP_BUS = 4.0
+# distance of each bus from the middle of its row
+BUS_OFFSET = 16.0
+SIDE = 3.0
 
-# A units are inp to outn, B units inn to outp, in a row whose two halves mirror
-ORDER = "ABBABAAB"
+# A units are inp to outn, B units inn to outp, two rows in common centroid
+ORDER = ["BAAB", "ABBA"]
+
+TOPVIA2 = 0.9
+TOPVIA2_SPACE = 1.06
+TOPVIA2_ENCLOSURE = 0.5
+
+
+def topvia2(canvas, x1, y1, x2, y2):
+    """TopVia2 cuts filling a box that TopMetal1 and TopMetal2 both cover."""
+    pitch = TOPVIA2 + TOPVIA2_SPACE
+    inner = (x1 + TOPVIA2_ENCLOSURE, y1 + TOPVIA2_ENCLOSURE, x2 - TOPVIA2_ENCLOSURE, y2 - TOPVIA2_ENCLOSURE)
+    columns = int((inner[2] - inner[0] - TOPVIA2) / pitch + 1e-6) + 1
+    rows = int((inner[3] - inner[1] - TOPVIA2) / pitch + 1e-6) + 1
+    start_x = round(((x1 + x2) - (columns * pitch - TOPVIA2_SPACE)) / 2, 3)
+    start_y = round(((y1 + y2) - (rows * pitch - TOPVIA2_SPACE)) / 2, 3)
+    for i in range(columns):
+        for j in range(rows):
+            x = round(start_x + i * pitch, 3)
+            y = round(start_y + j * pitch, 3)
+            canvas.rect("TopVia2", x, y, x + TOPVIA2, y + TOPVIA2)
 
 
 def draw(layout):
@@ -18,44 +39,49 @@ def draw(layout):
 
     # place the units
     units = []
-    for index, side in enumerate(ORDER):
-        plate, bottom, top = mim(canvas, index * pitch, 0.0, UNIT, UNIT)
-        units.append((side, plate, bottom, top))
+    for row, order in enumerate(ORDER):
+        for column, side in enumerate(order):
+            plate, bottom, top = mim(canvas, column * pitch, row * pitch, UNIT, UNIT)
+            units.append((row, side, bottom, top))
 
-    left = units[0][2].left
-    right = units[-1][2].right
-    plate_top = units[0][2].top
-    plate_bottom = units[0][2].bottom
+    left = min(bottom.left for _, _, bottom, _ in units)
+    right = max(bottom.right for _, _, bottom, _ in units)
+    middles = {row: row * pitch + UNIT / 2 for row in range(len(ORDER))}
 
-    # run the top plate buses above the row
-    landing = plate_top + 1.0
-    top_buses = {"A": landing + 3.0, "B": landing + 3.0 + BUS_PITCH}
-    for side, y in top_buses.items():
-        run(canvas, "Metal4", y, left, right, BUS)
+    # Each row's bottom plate buses run on Metal4 under it and its top plate buses on TopMetal2 over it. The two
+    # rows swap the buses' places, so that A and B see the same wiring.
+    def offset(row, side):
+        sign = -1 if side == "A" else 1
+        return sign * BUS_OFFSET if row == 0 else -sign * BUS_OFFSET
 
-    # run the bottom plate buses below the row
-    bottom_buses = {"A": plate_bottom - 3.0, "B": plate_bottom - 3.0 - BUS_PITCH}
-    for side, y in bottom_buses.items():
-        run(canvas, "Metal4", y, left, right, BUS)
+    join_x = {"A": left - SIDE, "B": right + SIDE}
+    bus_ys = {(row, side): middles[row] + offset(row, side) for row in middles for side in "AB"}
 
-    for side, plate, bottom, top in units:
-        x = (plate.left + plate.right) / 2
+    # run the buses from each side's join line across its units
+    for (row, side), y in bus_ys.items():
+        xs = [bottom.center().x for unit_row, unit_side, bottom, _ in units if (unit_row, unit_side) == (row, side)]
+        start = join_x[side]
+        end = max(xs) + 2.0 if side == "A" else min(xs) - 2.0
+        run(canvas, "Metal4", y, start, end, BUS)
+        run(canvas, "TopMetal2", y, start, end, TOP_BUS)
 
-        # take the top plate out on TopMetal1 and down to Metal5 clear of the bottom plate
-        canvas.rect("TopMetal1", x - TAB / 2, top.top - 1.0, x + TAB / 2, landing + 2.0)
-        via(canvas, x - TAB / 2, landing, x + TAB / 2, landing + 2.0, "Metal5", "TopMetal1")
-        stub(canvas, "Metal5", x, landing, top_buses[side] + BUS / 2, TAB)
-        via(canvas, x - TAB / 2, top_buses[side] - BUS / 2, x + TAB / 2, top_buses[side] + BUS / 2,
-            "Metal4", "Metal5")
+    # drop each unit onto its buses
+    for row, side, bottom, top in units:
+        x = bottom.center().x
+        y = bus_ys[(row, side)]
+        via(canvas, x - 4.0, y - BUS / 2, x + 4.0, y + BUS / 2, "Metal4", "Metal5")
+        topvia2(canvas, x - 6.0, y - TOP_BUS / 2, x + 6.0, y + TOP_BUS / 2)
 
-        # run the bottom plate down to its bus
-        stub(canvas, "Metal5", x, bottom.bottom + 1.0, bottom_buses[side] - BUS / 2, TAB)
-        via(canvas, x - TAB / 2, bottom_buses[side] - BUS / 2, x + TAB / 2, bottom_buses[side] + BUS / 2,
-            "Metal4", "Metal5")
+    # join the rows at the sides
+    for side, x in join_x.items():
+        ys = [y for (row, bus_side), y in bus_ys.items() if bus_side == side]
+        stub(canvas, "Metal4", x, min(ys) - BUS / 2, max(ys) + BUS / 2, BUS)
+        stub(canvas, "TopMetal2", x, min(ys) - TOP_BUS / 2, max(ys) + TOP_BUS / 2, TOP_BUS)
 
     # label the ports
-    canvas.label("Metal4", left + 1.0, top_buses["A"], "outn")
-    canvas.label("Metal4", left + 1.0, top_buses["B"], "outp")
-    canvas.label("Metal4", left + 1.0, bottom_buses["A"], "inp")
-    canvas.label("Metal4", left + 1.0, bottom_buses["B"], "inn")
+    middle = (min(bus_ys.values()) + max(bus_ys.values())) / 2
+    canvas.label("Metal4", join_x["A"], middle, "inp")
+    canvas.label("Metal4", join_x["B"], middle, "inn")
+    canvas.label("TopMetal2", join_x["A"], middle, "outn", 1.0)
+    canvas.label("TopMetal2", join_x["B"], middle, "outp", 1.0)
     return canvas
