@@ -35,13 +35,13 @@ XMNC1 nsw iref_n nunit_x vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.
 XRP0 vdd pref_s vss rppd w=0.5u l=48u b=19
 * 90/10, W/L 9 in deep weak inversion: 900 um2, gate leakage near 0.05 %
 XMP0 pref_x pref_x pref_s vdd sg13_lv_pmos w=90u l=10u ng=10 as=30.6p ad=30.6p ps=186.8u pd=186.8u
-* 100/1 in its own well
-XMPC0 iref_p iref_p pref_x pref_x sg13_lv_pmos w=100u l=1u ng=10 as=34p ad=34p ps=208.8u pd=208.8u
+* 100/1 in its own well, five 20 um fingers to keep the extracted netlist small
+XMPC0 iref_p iref_p pref_x pref_x sg13_lv_pmos w=100u l=1u ng=5 as=34p ad=34p ps=203.4u pd=203.4u
 
 * P unit, cascode in its own well
 XRP1 vdd punit_s vss rppd w=0.5u l=48u b=19
 XMP1 punit_x pref_x punit_s vdd sg13_lv_pmos w=90u l=10u ng=10 as=30.6p ad=30.6p ps=186.8u pd=186.8u
-XMPC1 psw iref_p punit_x punit_x sg13_lv_pmos w=100u l=1u ng=10 as=34p ad=34p ps=208.8u pd=208.8u
+XMPC1 psw iref_p punit_x punit_x sg13_lv_pmos w=100u l=1u ng=5 as=34p ad=34p ps=203.4u pd=203.4u
 
 * N unit steering
 * 0.5/0.3, little charge per edge; in series with a cascode its resistance does not matter

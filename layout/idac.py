@@ -1,6 +1,8 @@
 # Current DAC
 
-from layout.primitives import (Canvas, Channel, Rows, gate_strap, link, mos, outline, resistor, run, stub, tap_ring,
+import klayout.db as db
+
+from layout.primitives import (Canvas, Channel, Rows, gate_strap, link, mos, outline, pcell, run, stub, tap_ring,
                                tap_strip, via_at)
 
 # steering switches and make-before-break gates, (name, w, l, (drain, source), gate)
@@ -44,10 +46,10 @@ GATE_NETS = ["pos", "neg", "pos_b", "neg_b", "steer_pos", "steer_neg", "steer_sh
 UPPER_NETS = ["pos_b", "neg_b", "steer_pos", "ap_p", "steer_neg", "an_p", "as_p1", "steer_shunt", "as_p2"]
 
 
-# N mirror: reference stack A (XMN0) and unit stack B (XMN1), segment by segment
+# N mirror: reference stack A (XMN0) and unit stack B (XMN1), segment by segment, ABBAABBA in each row
 SEGMENT_GAP = 1.6
-TOP_ROW = ["A1", "B1", "A2", "B2", "A3", "B3", "A4", "B4"]
-BOTTOM_ROW = ["B8", "A8", "B7", "A7", "B6", "A6", "B5", "A5"]
+TOP_ROW = ["A1", "B1", "B2", "A2", "A3", "B3", "B4", "A4"]
+BOTTOM_ROW = ["A8", "B8", "B7", "A7", "A6", "B6", "B5", "A5"]
 N_DRAIN = {"A": "nref_x", "B": "nunit_x"}
 
 
@@ -68,9 +70,21 @@ def _stack_tracks(nodes):
     return tracks
 
 
+def _tied_dummy(canvas, kind, x, y, w, l, side, rail_y):
+    """A single finger with its gate and both strips taken to the ring on one side."""
+    device = mos(canvas, kind, x, y, w, l)
+    pad = gate_strap(canvas, device, side)
+    canvas.rect("Metal1", device.strips[0].left, pad.bottom, device.strips[-1].right, pad.top)
+    for strip in device.strips:
+        end = strip.top if side == "top" else strip.bottom
+        stub(canvas, "Metal1", strip.center().x, end, rail_y, 0.16)
+    return device
+
+
 def n_mirror(canvas, x, y):
     """Both N stacks and their cascodes inside a substrate guard ring; (x, y) is the ring's lower left."""
     segment, _ = outline(canvas.layout, "nmos", w=19, l=10, ng=2)
+    dummy, _ = outline(canvas.layout, "nmos", w=9.5, l=10, ng=1)
     cascode, _ = outline(canvas.layout, "nmos", w=4, l=5, ng=1)
     pitch = segment.width() + SEGMENT_GAP
     ring = 0.6
@@ -79,7 +93,8 @@ def n_mirror(canvas, x, y):
     bottom_channel_y = y + ring + 1.0 + 3 * Channel.PITCH
     bottom_row_y = bottom_channel_y + 0.9
     cascode_width = cascode.width()
-    segments_x = x + ring + 1.5 + 2 * (cascode_width + SEGMENT_GAP) + 1.0
+    dummy_width = dummy.width() + SEGMENT_GAP
+    segments_x = x + ring + 1.5 + 2 * (cascode_width + SEGMENT_GAP) + 1.0 + dummy_width
     segments = {}
     for index, name in enumerate(BOTTOM_ROW):
         segments[name] = mos(canvas, "nmos", segments_x + index * pitch, bottom_row_y, 19, 10, 2)
@@ -95,6 +110,7 @@ def n_mirror(canvas, x, y):
     top_channel = Channel(canvas, top_row_y + segment.height() + 0.9, _stack_tracks(range(0, 5)) + ["nsw", "iref_n"])
     bottom_channel = Channel(canvas, bottom_channel_y, _stack_tracks(range(4, 8)), step=-1)
     ring_bottom = y + ring
+    ring_top = top_channel.span()[1] + 1.0
 
     # wire the segments, outer strips to node k-1 and the middle strip to node k
     for name, device in segments.items():
@@ -112,6 +128,12 @@ def n_mirror(canvas, x, y):
         pad = gate_strap(canvas, device, "bottom" if upper else "top")
         gate_channel.drop("nref_x", pad.center().x, pad.bottom if upper else pad.top)
 
+    # put a dummy finger tied to vss at each end of both rows
+    right = segments_x + 8 * pitch - SEGMENT_GAP
+    for dummy_x in (segments_x - dummy_width, right + SEGMENT_GAP):
+        _tied_dummy(canvas, "nmos", dummy_x, top_row_y, 9.5, 10, "top", ring_top + ring / 2)
+        _tied_dummy(canvas, "nmos", dummy_x, bottom_row_y, 9.5, 10, "bottom", ring_bottom - ring / 2)
+
     # wire the cascodes
     for device, (drain, source) in ((cascode_ref, ("iref_n", "nref_x")), (cascode_unit, ("nsw", "nunit_x"))):
         top_channel.drop(drain, device.strips[0].center().x, device.strips[0].top)
@@ -120,35 +142,38 @@ def n_mirror(canvas, x, y):
         gate_channel.drop("iref_n", pad.center().x, pad.bottom)
 
     # join the rows and the channels
-    right = segments_x + 8 * pitch - SEGMENT_GAP
-    link(canvas, right + 1.0, [(top_channel, "A_m4"), (bottom_channel, "A_m4")])
-    link(canvas, right + 1.8, [(top_channel, "B_m4"), (bottom_channel, "B_m4")])
+    links_x = right + dummy_width
+    link(canvas, links_x + 1.0, [(top_channel, "A_m4"), (bottom_channel, "A_m4")])
+    link(canvas, links_x + 1.8, [(top_channel, "B_m4"), (bottom_channel, "B_m4")])
     link(canvas, segments_x - 0.8, [(top_channel, "nref_x"), (gate_channel, "nref_x")])
     link(canvas, x + ring + 0.6, [(top_channel, "iref_n"), (gate_channel, "iref_n")])
     for channel in (gate_channel, bottom_channel):
         channel.draw()
 
     # close the guard ring
-    ring_top = top_channel.span()[1] + 1.0
-    outer = (x, y, right + 3.0, ring_top + ring)
+    outer = (x, y, links_x + 3.0, ring_top + ring)
     tap_ring(canvas, *outer, "p", ring)
     return {"box": outer, "top": top_channel, "gates": gate_channel}
 
 
-# P mirror: reference fingers A (XMP0) and unit fingers B (XMP1), each device ten single-finger parts.
-# The dummy fingers D at the ends are tied to vdd, so that no finger of the pair stands at the row's edge.
-P_ORDER = "D" + "ABBA" * 5 + "D"
+# P mirror: reference fingers A (XMP0) and unit fingers B (XMP1), each device ten single-finger parts in two rows
+# that mirror each other. The dummy fingers D at the row ends are tied to vdd, so that no finger of the pair stands
+# at a row's edge.
+P_ROWS = ["D" + "ABBAABBAAB" + "D", "D" + "BAABBAABBA" + "D"]
 P_NETS = {"A": ("pref_s", "pref_x", "pref_x"), "B": ("punit_s", "punit_x", "pref_x"), "D": ("vdd", "vdd", "vdd")}
-P_TRACKS = ["pref_s", "punit_s", "pref_x", "punit_x", "iref_p", "psw", "r0mid", "r1mid", "vdd"]
-# rppd halves in series, common centroid, (name, first head, second head)
-RESISTORS = [("R0a", "vdd", "r0mid"), ("R1a", "vdd", "r1mid"), ("R1b", "r1mid", "punit_s"),
-             ("R0b", "r0mid", "pref_s")]
+P_TRACKS = ["pref_s", "punit_s", "pref_x", "punit_x", "vdd"]
+# rppd halves in series, common centroid from the bottom up, (name, lower head, upper head)
+RESISTORS = [("R0b", "pref_s", "r0mid"), ("R1b", "punit_s", "r1mid"), ("R1a", "vdd", "r1mid"),
+             ("R0a", "vdd", "r0mid")]
+RESISTOR_PITCH = 9.0
+# vertical lines between the pair and the resistors, from the left
+SPINE = ["vdd", "pref_s", "punit_s", "r0mid", "r1mid"]
 
 
 def _cascode(canvas, x, y, drain, source, channel):
     """PMOS cascode in its own well, bulk on source; (x, y) is its ring's lower left."""
     ring = 0.6
-    device = mos(canvas, "pmos", x + ring + 1.0, y + ring + 1.2, 100, 1, 10)
+    device = mos(canvas, "pmos", x + ring + 1.0, y + ring + 1.2, 100, 1, 5)
     for index, strip in enumerate(device.strips):
         channel.drop(source if index % 2 == 0 else drain, strip.center().x, strip.top, layer="Metal3")
     pad = gate_strap(canvas, device, "bottom")
@@ -159,65 +184,103 @@ def _cascode(canvas, x, y, drain, source, channel):
     return outer
 
 
+def _resistor_across(canvas, x, y, place=True):
+    """A degeneration half turned to lie across the block, heads at its left end; (x, y) is its body's lower left.
+
+    Returns the two heads, lower first, and the body's box, without drawing anything unless place is set.
+    """
+    body, heads = outline(canvas.layout, "rppd", w=0.5, l=48, b=9)
+    turned = body.transformed(db.DCplxTrans(1.0, 270, False, 0, 0))
+    trans = db.DCplxTrans(1.0, 270, False, x - turned.left, y - turned.bottom)
+    if place:
+        cell = pcell(canvas.layout, "rppd", w="0.5u", l="48u", b="9")
+        canvas.place(cell, trans.disp.x, trans.disp.y, rotation=270)
+    placed = sorted((head.transformed(trans) for head in heads), key=lambda box: box.center().y)
+    return placed, body.transformed(trans)
+
+
 def p_mirror(canvas, x, y):
-    """P pair with its degeneration and cascodes; (x, y) is the lower left of the left cascode's ring."""
+    """Cascodes, P pair and its degeneration, left to right; (x, y) is the lower left of the left cascode's ring."""
     ring = 0.6
     part, _ = outline(canvas.layout, "pmos", w=9, l=10, ng=1)
-    cascode, _ = outline(canvas.layout, "pmos", w=100, l=1, ng=10)
     pitch = part.width() + 2.4
-    main_x = x + 2 * (ring + 1.0) + cascode.width() + 2.8
-    row_y = y + ring + 1.4
-    top_channel = Channel(canvas, row_y + part.height() + 0.9, P_TRACKS)
+
+    # stack the two rows, each with its channel above it
+    row_ys = [y + ring + 1.4]
+    channels = [Channel(canvas, row_ys[0] + part.height() + 0.9, P_TRACKS)]
+    row_ys.append(channels[0].span()[1] + 1.4)
+    channels.append(Channel(canvas, row_ys[1] + part.height() + 0.9, P_TRACKS + ["iref_p", "psw"]))
+    upper = channels[1]
+
+    # place the cascodes side by side, each in its own well
+    left = _cascode(canvas, x, y, "iref_p", "pref_x", upper)
+    right = _cascode(canvas, left[2] + 2.8, y, "psw", "punit_x", upper)
+    main_x = right[2] + 2.8
 
     # place the interleaved parts with well ties between them
-    gate_xs = []
-    for index, side in enumerate(P_ORDER):
-        part_x = main_x + ring + 1.5 + index * pitch
-        device = mos(canvas, "pmos", part_x, row_y, 9, 10, 1)
-        source, drain, gate = P_NETS[side]
-        for strip, net in zip(device.strips, (source, drain)):
-            top_channel.drop(net, strip.center().x, strip.top)
-        pad = gate_strap(canvas, device, "bottom")
-        gate_x = device.gates[0].center().x
-        top_channel.drop(gate, gate_x, pad.center().y, layer="Metal3")
-        gate_xs.append(gate_x)
-        if index:
-            tie_x = part_x - 1.2
-            tap_strip(canvas, tie_x - 0.25, row_y, tie_x + 0.25, row_y + part.height(), "n")
-            top_channel.drop("vdd", tie_x, row_y + part.height())
+    for order, row_y, channel in zip(P_ROWS, row_ys, channels):
+        for index, side in enumerate(order):
+            part_x = main_x + ring + 1.5 + index * pitch
+            device = mos(canvas, "pmos", part_x, row_y, 9, 10, 1)
+            source, drain, gate = P_NETS[side]
+            for strip, net in zip(device.strips, (source, drain)):
+                channel.drop(net, strip.center().x, strip.top)
+            pad = gate_strap(canvas, device, "bottom")
+            channel.drop(gate, device.gates[0].center().x, pad.center().y, layer="Metal3")
+            if index:
+                tie_x = part_x - 1.2
+                tap_strip(canvas, tie_x - 0.25, row_y, tie_x + 0.25, row_y + part.height(), "n")
+                channel.drop("vdd", tie_x, row_y + part.height())
     main_right = part_x + part.width() + 1.5 + ring
-    main_top = top_channel.span()[1] + 1.0 + ring
+    main_top = upper.span()[1] + 1.0 + ring
     tap_ring(canvas, main_x, y, main_right, main_top, "n", ring)
-    top_channel.drop("vdd", main_x + ring + 0.5, main_top - ring)
+    upper.drop("vdd", main_x + ring + 0.5, main_top - ring)
 
-    # place the cascodes, each in its own well
-    left = _cascode(canvas, x, y - 1.0, "iref_p", "pref_x", top_channel)
-    right = _cascode(canvas, main_right + 2.8, y - 1.0, "psw", "punit_x", top_channel)
+    # join the rows' gate and drain tracks right of the pair
+    link(canvas, main_right + 0.8, [(channels[0], "pref_x"), (upper, "pref_x")])
+    link(canvas, main_right + 1.6, [(channels[0], "punit_x"), (upper, "punit_x")])
 
-    # place the degeneration halves over the pair, heads down and clear of the gate lines
-    resistor_y = main_top + 3.0
-    body, heads = outline(canvas.layout, "rppd", w=0.5, l=48, b=9)
-    step = body.width() + 2.0
-    offsets = [index * step + head.center().x for index in range(4) for head in heads]
-    start = (main_x + main_right) / 2 - 2 * step
+    # Place the degeneration halves right of the pair, with the spine between. The Metal2 pads under the heads'
+    # vias on the vdd and pref_s lines must miss the tracks that pass those lines, so the stack is slid up until
+    # they do.
+    guard_x = main_right + 3.0
+    spine = {net: guard_x + ring + 0.9 + index * 0.8 for index, net in enumerate(SPINE)}
+    resistor_x = spine[SPINE[-1]] + 1.5
+    passing = [channel.tracks[net] for channel in channels for net in ("pref_s", "punit_s")]
+    start = y + ring + 1.0
+    offsets = [head.center().y for head in _resistor_across(canvas, 0.0, 0.0, place=False)[0]]
     for attempt in range(100):
-        if all(abs(start + offset - gate) > 1.0 for offset in offsets for gate in gate_xs):
+        trial = [start + index * RESISTOR_PITCH + offset for index in range(len(RESISTORS)) for offset in offsets]
+        if all(abs(head - track) > 0.8 for head in trial for track in passing):
             break
-        start += 0.5
+        start += 0.2
     else:
-        raise RuntimeError("no place for the degeneration resistors clear of the gate lines")
-    for index, (name, first, second) in enumerate(RESISTORS):
-        boxes, body = resistor(canvas, start + index * step, resistor_y + 0.8, 0.5, 48, 9)
-        for box, net in zip(boxes, (first, second)):
-            top_channel.drop(net, box.center().x, box.center().y, layer="Metal3")
-    guard = (start - 1.8, resistor_y - 1.0, body.right + 1.6, body.top + 1.6)
+        raise RuntimeError("no place for the degeneration resistors clear of the tracks")
+    reach = {net: [] for net in SPINE}
+    for index, (name, lower, higher) in enumerate(RESISTORS):
+        heads, body = _resistor_across(canvas, resistor_x, start + index * RESISTOR_PITCH)
+        for head, net in zip(heads, (lower, higher)):
+            head_y = head.center().y
+            run(canvas, "Metal1", head_y, spine[net], head.right, 0.3)
+            via_at(canvas, spine[net], head_y, "Metal1", "Metal3")
+            reach[net].append(head_y)
+
+    # run the spine to the rows' tracks
+    for net in ("vdd", "pref_s", "punit_s"):
+        for channel in channels:
+            channel.tap(net, spine[net])
+            reach[net].append(channel.tracks[net])
+    for net, ys in reach.items():
+        stub(canvas, "Metal3", spine[net], min(ys) - 0.145, max(ys) + 0.145, 0.3)
+    channels[0].draw()
+
+    guard = (guard_x, y, body.right + 1.2, max(main_top, body.top + 1.2))
     tap_ring(canvas, *guard, "p", ring)
+    return {"box": (x, y, guard[2], guard[3]), "top": upper, "guard": guard, "psw_x": right[2] + 1.4}
 
-    return {"box": (x, y - 1.0, right[2], guard[3]), "top": top_channel, "guard": guard}
 
-
-# supply and switch lines, Metal4 risers left of the blocks
-RISERS = {"vss": -3.0, "vdd": -4.2, "nsw": -5.4, "psw": -6.4}
+# supply lines, Metal4 risers left of the blocks
+RISERS = {"vss": -3.0, "vdd": -4.2}
 
 
 def draw(layout):
@@ -235,36 +298,40 @@ def draw(layout):
         via_at(canvas, RISERS[net], y, "Metal2", "Metal4")
         reach[net].append(y)
 
-    # place the steering logic at the bottom
+    # Place the steering logic at the lower left. Its ties meet the risers at their lower ends, where the ports
+    # are labelled, so its switching current shares no metal with the mirrors' supply. A supply pin of its own is
+    # not possible for vss, which the substrate joins anyway.
     rows = Rows(canvas, 1.5, 12.0, LOGIC_NMOS, LOGIC_PMOS, LOWER_NETS, GATE_NETS, UPPER_NETS)
-    to_riser("nsw", rows.lower)
-    to_riser("psw", rows.lower)
     ring_to_riser("vss", rows.left + 0.25, rows.tie_bottom - 0.25)
     ring_to_riser("vdd", rows.left + 0.25, rows.tie_top + 0.25)
-    rows.draw()
 
-    # place the N mirror above it
-    n_block = n_mirror(canvas, 0.0, rows.tie_top + 3.0)
-    to_riser("nsw", n_block["top"])
+    # place the N mirror right of it
+    n_block = n_mirror(canvas, rows.outer_right + 2.0, 0.0)
     x1, y1, x2, y2 = n_block["box"]
-    ring_to_riser("vss", x1 + 0.3, y1 + 0.3)
+    ring_to_riser("vss", x1 + 0.3, y2 - 0.3)
+    link(canvas, rows.outer_right + 0.6, [(rows.lower, "nsw"), (n_block["top"], "nsw")])
     n_block["top"].draw()
 
-    # place the P mirror on top
-    p_block = p_mirror(canvas, 0.0, y2 + 3.5)
-    to_riser("psw", p_block["top"])
+    # place the P mirror over both, its cascodes over the logic
+    p_block = p_mirror(canvas, 0.0, max(y2, rows.tie_top + 0.81) + 3.5)
     to_riser("vdd", p_block["top"])
-    guard = p_block["guard"]
-    ring_to_riser("vss", guard[0] + 0.3, guard[1] + 0.3)
+    link(canvas, p_block["psw_x"], [(rows.lower, "psw"), (p_block["top"], "psw")])
     p_block["top"].draw()
+    rows.draw()
+
+    # tie the resistors' guard ring to the N mirror's ring below it
+    guard = p_block["guard"]
+    if not x1 < guard[0] + 1.0 < x2:
+        raise RuntimeError("the resistors' guard ring is not over the N mirror")
+    stub(canvas, "Metal1", guard[0] + 1.0, y2 - 0.3, guard[1] + 0.3, 0.5)
 
     # run the risers
     for net, ys in reach.items():
         stub(canvas, "Metal4", RISERS[net], min(ys) - 0.3, max(ys) + 0.3, 0.6)
 
     # label the ports
-    canvas.label("Metal4", RISERS["vdd"], max(reach["vdd"]), "vdd", 0.5)
-    canvas.label("Metal4", RISERS["vss"], max(reach["vss"]), "vss", 0.5)
+    canvas.label("Metal4", RISERS["vdd"], min(reach["vdd"]), "vdd", 0.5)
+    canvas.label("Metal4", RISERS["vss"], min(reach["vss"]), "vss", 0.5)
     for net in ("outp", "outn", "shunt"):
         canvas.label("Metal2", min(rows.lower.reach[net]), rows.lower.tracks[net], net, 0.28)
     for net in ("pos", "neg"):
@@ -272,5 +339,5 @@ def draw(layout):
     top = n_block["top"]
     canvas.label("Metal2", min(top.reach["iref_n"]), top.tracks["iref_n"], "iref_n", 0.28)
     top = p_block["top"]
-    canvas.label("Metal2", max(top.reach["iref_p"]), top.tracks["iref_p"], "iref_p", 0.28)
+    canvas.label("Metal2", min(top.reach["iref_p"]), top.tracks["iref_p"], "iref_p", 0.28)
     return canvas
