@@ -164,8 +164,8 @@ P_NETS = {"A": ("pref_s", "pref_x", "pref_x"), "B": ("punit_s", "punit_x", "pref
 P_TRACKS = ["pref_s", "punit_s", "pref_x", "punit_x", "vdd"]
 # rppd halves in series, common centroid from the bottom up, (name, lower head, upper head)
 RESISTORS = [("R0b", "pref_s", "r0mid"), ("R1b", "punit_s", "r1mid"), ("R1a", "vdd", "r1mid"),
-             ("R0a", "vdd", "r0mid")]
-RESISTOR_PITCH = 9.0
+             ("R0a", "r0mid", "vdd")]
+RESISTOR_PITCH = 8.0
 # vertical lines between the pair and the resistors, from the left
 SPINE = ["vdd", "pref_s", "punit_s", "r0mid", "r1mid"]
 
@@ -240,18 +240,20 @@ def p_mirror(canvas, x, y):
     link(canvas, main_right + 0.8, [(channels[0], "pref_x"), (upper, "pref_x")])
     link(canvas, main_right + 1.6, [(channels[0], "punit_x"), (upper, "punit_x")])
 
-    # Place the degeneration halves right of the pair, with the spine between. The Metal2 pads under the heads'
-    # vias on the vdd and pref_s lines must miss the tracks that pass those lines, so the stack is slid up until
-    # they do.
+    # Place the degeneration halves right of the pair, with the spine between. A head's via leaves a Metal2 pad on
+    # its spine line, which must miss the tracks that run on past that line, so the stack is slid up until it does.
     guard_x = main_right + 3.0
     spine = {net: guard_x + ring + 0.9 + index * 0.8 for index, net in enumerate(SPINE)}
     resistor_x = spine[SPINE[-1]] + 1.5
-    passing = [channel.tracks[net] for channel in channels for net in ("pref_s", "punit_s")]
+    tracked = ["vdd", "pref_s", "punit_s"]
+    passing = {net: [channel.tracks[other] for channel in channels for other in tracked[tracked.index(net) + 1:]]
+               for net in tracked}
     start = y + ring + 1.0
     offsets = [head.center().y for head in _resistor_across(canvas, 0.0, 0.0, place=False)[0]]
     for attempt in range(100):
-        trial = [start + index * RESISTOR_PITCH + offset for index in range(len(RESISTORS)) for offset in offsets]
-        if all(abs(head - track) > 0.8 for head in trial for track in passing):
+        heads = [(start + index * RESISTOR_PITCH + offset, net) for index, (_, *nets) in enumerate(RESISTORS)
+                 for offset, net in zip(offsets, nets)]
+        if all(abs(head - track) > 0.8 for head, net in heads for track in passing.get(net, [])):
             break
         start += 0.2
     else:
@@ -266,7 +268,7 @@ def p_mirror(canvas, x, y):
             reach[net].append(head_y)
 
     # run the spine to the rows' tracks
-    for net in ("vdd", "pref_s", "punit_s"):
+    for net in tracked:
         for channel in channels:
             channel.tap(net, spine[net])
             reach[net].append(channel.tracks[net])

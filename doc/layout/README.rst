@@ -30,9 +30,10 @@ Cells
      - wiring (fF)
    * - integrator_cint
      - eight 6.25 pF cap_cmim units
-     - one row ABBABAAB, top plates to Metal4 buses above, bottom plates to buses below
-     - 45264
-     - 556.8
+     - two rows of four, BAAB under ABBA, bottom plates to Metal4 buses under the rows, top plates to TopMetal2
+       buses over them
+     - 36358
+     - 641.3
    * - integrator_reset
      - seven small MOS
      - nmos row, gate channel, pmos row, with substrate and well ties
@@ -45,13 +46,15 @@ Cells
      - 33127
      - 1585
    * - idac
-     - 54 MOS and rppd halves
-     - steering logic, N mirror and P mirror stacked, supplies and switch lines on Metal4 risers
-     - 47032
-     - 1261
+     - 52 MOS, six dummy fingers and four rppd halves
+     - steering logic and N mirror side by side, P cascodes, P pair and its resistors above them, supplies on
+       Metal4 risers
+     - 19373
+     - 1219.1
 
 The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the
-cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from the CI run.
+cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from
+``signoff run signoff/camdelta_core.toml``.
 
 Matching in the OTA
 -------------------
@@ -62,19 +65,35 @@ boost pairs are split into halves placed ABBA. The CMFB loop's break point (cmfb
 boost loops' break points (boostn_out, boostn_gate, boostp_out, boostp_gate) are separate pins, joined in
 ip/integrator.spice.
 
+Matching in Cint
+----------------
+
+The eight 6.25 pF units stand in two rows of four, BAAB under ABBA, so both capacitors have their centroid at the
+middle of the array. Each row's bottom plates drop onto two Metal4 buses under the row, and its top plates rise to
+two TopMetal2 buses over it. The rows swap the places of the A and B buses, and vertical lines join the rows at
+the sides, A on the left and B on the right. In the extracted cell (``signoff extract``) the wiring adds 22.9 fF
+from inp to outn and 21.5 fF from inn to outp, 114 fF between the two inputs and 77 fF between the two outputs.
+
 Matching in the DAC
 -------------------
 
 The N reference stack (XMN0) and the N unit stack (XMN1) are drawn as sixteen 19/10 segments in two rows of
-eight. The stacks alternate segment by segment, and the lower row is the upper one mirrored, so both stacks have
-their centroid at the middle of the array. The cascodes XMNC0 and XMNC1 stand at the left end of the upper row,
-and a substrate ring surrounds the mirror.
+eight. The drain-end row holds segments 1 to 4 and the source-end row segments 5 to 8, each row in the order
+ABBAABBA with every segment beside its partner, so both stacks have their centroid at the middle of each row. A
+single 9.5/10 finger tied to vss stands at each end of both rows. The cascodes XMNC0 and XMNC1 stand at the left
+end of the upper row, and a substrate ring surrounds the mirror.
 
-The P pair (XMP0 and XMP1) is drawn as twenty single 9/10 fingers in the order ABBA, five times, with a dummy
-finger tied to vdd at each end and well ties between the fingers, inside a well ring on vdd. Each rppd of the
-pair is drawn as two series halves of nine bends, placed R0 R1 R1 R0 inside a substrate ring over the pair.
-The cascodes XMPC0 and XMPC1 have their bulk on their source, so each stands in its own well with a ring tied to
-its source.
+The P pair (XMP0 and XMP1) is drawn as twenty single 9/10 fingers in two rows, ABBAABBAAB under BAABBAABBA, with
+a dummy finger tied to vdd at each row end and well ties between the fingers, inside a well ring on vdd. Each
+rppd of the pair is drawn as two series halves of nine bends, turned to lie across the block beside the pair and
+stacked R0 R1 R1 R0 inside a substrate ring. The cascodes XMPC0 and XMPC1 have their bulk on their source, so
+each stands in its own well, and the two stand side by side, which keeps the switched node psw short (21.6 fF
+of wiring, 4.0 fF of it to iref_p).
+
+The steering logic sits beside the N mirror, under the P cascodes. Its substrate and well ties meet the Metal4
+supply risers at their lower ends, where vdd and vss are labelled, so its switching current does not flow in
+the risers that feed the mirrors. It has no supply pins of its own, because a second ground would be joined to
+vss through the substrate anyway.
 
 Ports
 -----
@@ -85,7 +104,7 @@ Ports
    * - cell
      - ports and the layer of their labels
    * - integrator_cint
-     - inp, inn, outp, outn on Metal4
+     - inp and inn on Metal4, outp and outn on TopMetal2
    * - integrator_reset
      - vdd, vss on Metal1; inp, inn, outp, outn, vcms, rst on Metal2
    * - idac
@@ -107,16 +126,16 @@ The idac_unit testbench holds the DAC's outputs at 0.35 V and prints the charge 
      - 99.657
      - 99.657
    * - P unit (nA)
-     - 99.791
-     - 99.797
+     - 99.787
+     - 99.793
    * - gain error (%)
-     - -0.276
-     - -0.273
+     - -0.278
+     - -0.275
    * - extra charge per pulse, + and - (fC)
-     - 0.127, 0.164
-     - -0.005, 0.045
+     - 0.130, 0.164
+     - 0.218, 0.370
    * - charge error, +7 and -5 (% FS)
-     - 0.240, 0.171
-     - 0.239, 0.170
+     - 0.242, 0.172
+     - 0.238, 0.168
 
-The extracted DAC gives a worst charge error of 0.108 % FS at the slow corner and 0.028 % FS at the fast corner.
+The extracted DAC gives a worst charge error of 0.107 % FS at the slow corner and 0.021 % FS at the fast corner.
