@@ -3,7 +3,7 @@
 from layout.primitives import Canvas, mim, run, stub, via
 
 UNIT = 64.55
-GAP = 1.0
+GAP = 2.0
 BUS = 2.0
 TOP_BUS = 4.0
 # distance of each bus from the middle of its row
