@@ -88,7 +88,7 @@ a dummy finger tied to vdd at each row end and well ties between the fingers, in
 rppd of the pair is drawn as two series halves of nine bends, turned to lie across the block beside the pair and
 stacked R0 R1 R1 R0 inside a substrate ring. The cascodes XMPC0 and XMPC1 have their bulk on their source, so
 each stands in its own well, and the two stand side by side, which keeps the switched node psw short (21.6 fF
-of wiring, 4.0 fF of it to iref_p).
+of wiring in ``signoff extract``, 4.0 fF of it to iref_p).
 
 The steering logic sits beside the N mirror, under the P cascodes. Its substrate and well ties meet the Metal4
 supply risers at their lower ends, where vdd and vss are labelled, so its switching current does not flow in
