@@ -3,12 +3,12 @@
 from layout.primitives import Canvas, mim, run, stub, via
 
 UNIT = 64.55
-GAP = 3.0
+GAP = 2.0
 BUS = 2.0
 TOP_BUS = 4.0
 # distance of each bus from the middle of its row
 BUS_OFFSET = 16.0
-SIDE = 3.0
+SIDE = 2.2
 
 # A units are inp to outn, B units inn to outp, two rows in common centroid
 ORDER = ["BAAB", "ABBA"]

@@ -89,7 +89,7 @@ stack to the reference stack's track) is caught by LVS.
 | cell | devices and matching | area (um2) | picture |
 |---|---|---|---|
 | integrator_ota | input pair in 2 x 10/1 units interleaved ABBA with dummies at both ends, folding sinks in 5 x 2/2 units alternated with dummies, CMFB pair and both boost pairs in common centroid, a guard ring around each row | 33127 | [png](doc/layout/integrator_ota.png) |
-| integrator_cint | eight 6.25 pF cap_cmim units in two rows, BAAB under ABBA, with their buses under and over the rows | 37929 | [png](doc/layout/integrator_cint.png) |
+| integrator_cint | eight 6.25 pF cap_cmim units in two rows, BAAB under ABBA, with their buses under and over the rows | 37033 | [png](doc/layout/integrator_cint.png) |
 | integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
 | idac | N reference and unit stacks interleaved ABBAABBA in each row with dummies at the ends, P reference and unit split into single fingers in two rows of common-centroid order with dummies, each rppd in two halves stacked R0 R1 R1 R0 beside the pair, PMOS cascodes side by side in wells of their own, guard rings | 19373 | [png](doc/layout/idac.png) |
 
