@@ -217,6 +217,103 @@ corners, the transfer bench's waveforms at tt and the ideal loop at inputs other
      - ``make`` and ``make check`` install them, once per change of requirements.txt.
      - ``.ci/run`` on a clean clone, which no longer installs them itself.
 
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel, with the integrator and the DAC drawn and extracted, was read as a design review reads it:
+the netlists, a CI run's figures and logs, four DC inputs at tt that no bench uses, the model at the reference
+design's measured point, and the drawn cells with their extracted wiring capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The bias block is half of the input noise power: 1.092 of 1.521 pA/rtHz at tt, from the flicker of its
+       mirror chain, which reaches the DAC units through their gates unfiltered.
+     - serious
+     - A low-pass filter on the DAC units' gates cannot be built: the units draw 16 to 197 pA (N) and 10 to 63
+       pA (P) of gate current from ss, 0 C to ff, 70 C, and 100 uV on a gate moves a unit by 0.1 to 0.26 %, so
+       a filter resistor may be at most about 0.25 MOhm and a 0.1 Hz corner would need microfarads. The noise
+       must be cut inside the bias block. See the row's pending reason.
+     - input_noise_low, the project's own row (at most 1.2 pA/rtHz at every corner), beside the locked
+       input_noise.
+   * - D2
+     - CI's CPU time limits every new row. The circuit fault aimed at model_agreement reruns the model bench at
+       every corner, about 25 CPU-minutes each at tt, which takes CI far past 150 CPU-minutes.
+     - serious
+     - Three attempts are recorded in the design failures (channel clock edges, the dac_charge run, the
+       channel runs' integration method). The fault stays at release until a channel run costs about half of
+       what it does now.
+     - The README states CI's measured wall and CPU time; the release run holds the fault.
+   * - D3
+     - The comparator offset target stops in 2 of its 40 samples at ss with "timestep too small".
+     - moderate
+     - Not fixed. Shorter steps, tighter tolerances, more iterations and extra capacitance on the bias input
+       each moved the stop to other samples (see the design failures).
+     - ``make comparator-offset``, which reports the samples that ran.
+   * - D4
+     - The datasheet printed a placeholder for the integrator's swing, and its characteristics table opened with
+       comparisons between earlier runs.
+     - minor
+     - The swing is filled from its run, and each table names one source run.
+     - doc/datasheet.md.
+   * - D5
+     - The rppd comments said 190 squares where the resistor has about 1920.
+     - minor
+     - Corrected in ip/idac.spice and ip/bias.spice.
+     - The netlists.
+   * - D6
+     - integrator_loop's operating point at ss came from ngspice's transient fallback, and the bench printed 7.2
+       mV of output common-mode error from an unsettled sense node.
+     - moderate
+     - Source stepping with 1000 iterations a step and no gmin stepping, and the circuit rebuilt before each
+       analysis. The 5.9 mV that then remained at ss was the circuit's own: about 38 fA of leakage off the sense
+       node through pseudo-resistors of 0.5 TOhm a side. The pseudo-resistors are now three times wider.
+     - integrator_cm_error, the project's own row (within 2.5 mV at every corner), and integrator_phase_margin,
+       with no operating-point fallback at any corner.
+   * - L1
+     - The four drawn leaves took 125,738 um2, more than the reference design's whole channel.
+     - serious
+     - The OTA is folded around a central spine with its capacitors over the rows, the DAC's P pair stands in
+       two rows with its resistors beside it, and Cint is 2 x 4. The four leaves take 72,643 um2.
+     - The core configuration's CELL.area_um2 figures, in the README.
+   * - L2
+     - The CMFB sense node vcms coupled 18.9 fF to outn and 2.9 fF to outp, which shifts the sensed common mode
+       by about 4 mV at 0.3 V of swing.
+     - serious
+     - vcms runs between vss tracks in every channel and over a vss plane, with the CMFB pair beside the sense
+       capacitors: 1.44 fF to outn, 1.43 fF to outp and 0.12 fF to dbp.
+     - integrator_cm_error on the extracted integrator at every corner; integrator_dc prints the common mode
+       at 0.6 V differential in both directions.
+   * - L3
+     - The folding sinks alternated ABABABABAB, XMPS1/2, XMPC1/2 and XMNC1/2 were not interleaved, and the
+       DAC's N stacks had no dummies.
+     - moderate
+     - Sinks ABBAABBAAB folded over two rows with the cascodes as a cross quad, loads and cascodes in one
+       common-centroid row, the DAC's N stacks ABBAABBA with a tied dummy at each row end.
+     - The core's LVS and its rows; the layout notes give the orders.
+   * - L4
+     - foldn and foldp carried 157 and 167 fF of wiring, foldp took 16 fF from boostn_out, and the DAC's psw
+       node 84 fF, 38 fF of it to iref_p. The steering logic shared the mirrors' supply.
+     - moderate
+     - Sinks, cascodes and boost amplifiers beside the input pair: foldn 52.8 fF, foldp 59.8 fF, 0.13 fF from
+       boostn_out. XMPC1 beside XMPC0: psw 21.6 fF, 4.0 fF to iref_p. The steering logic's ties join the
+       supply risers at their ends.
+     - ``signoff extract`` on the two cells, with the figures in the layout notes.
+   * - L5
+     - The layout primitives had no chain of series segments and no two-dimensional common centroid, and the
+       pattern helpers sat in the OTA's module.
+     - moderate
+     - Units, patterns and rows moved into the primitives, with chains of segments and common-centroid grids
+       added. The OTA's cross quad uses the grid.
+     - make layout, and the core's DRC and LVS.
+
 Review of the plan for ranges and chopping
 ------------------------------------------
 

@@ -439,3 +439,53 @@ measured:
   solution fails and dynamic gmin stepping completes it. Source stepping (7.1 s) and 1000 direct iterations
   (9.3 s) saved little, and a nodeset on the sense node and the outputs none. Over four samples at ss and 0 C the
   largest error is unchanged (0.45291 % FS) and the code -5 errors moved by 0.0002 % FS.
+- An XSPICE square-wave oscillator as the clock, whose edges are temporary breakpoints without the tenth-of-an-edge
+  cut. A 33-cycle run at tt and +55 nA took 12113 instead of 22476 time points, 48261 instead of 67298 iterations
+  and 269 instead of 394 CPU-seconds (both under load), with no time reversal and the same codes. At ff the run at
+  -30 nA stopped with "timestep too small" at a strobe edge and the run at +55 nA changed its codes, with 20 ns and
+  with 100 ns ramps, so it was not taken. The strobe-edge stop is mended below, and this clock was not retried.
+- Trapezoidal integration in place of gear for the channel runs. A 33-cycle run at tt and +55 nA with the 100 ns
+  clock took 54064 instead of 59891 iterations and 318 instead of 350 CPU-seconds, with the same codes, and it
+  completed the run at ff and -30 nA that gear stopped. It was not taken, because gear is what keeps the kit's
+  models from stopping elsewhere, and 10 % does not bring the fault into CI.
+
+Together the kept measures take about a tenth off each channel run. The model bench alone took 25.3 CPU-minutes
+at tt (``signoff sim`` on the drawn core of the second layout pass), so the fault's three reruns would still add
+about 70 CPU-minutes, and it stays at release.
+
+Channel runs stopped at the strobe edge after the second layout pass
+--------------------------------------------------------------------
+
+After the OTA, the DAC and Cint were redrawn, single channel runs stopped with "timestep too small" at the falling
+clock edge that raises the comparator's strobe: at ff and +55 nA on the new DAC and Cint, at ff and -30 nA on the
+new OTA with 100 ns clock edges, and at other points for Cint units spaced 1, 2 or 3 um apart. Each stop came some
+20 ns after the edge, the step was cut to 1e-18 s, and the report named node re or no cause. The same runs
+complete with the 2 ns clock, at abstol 1 pA in some cases, or with reltol 3e-4, so the stop depends on where the
+steps land. Cause: the comparator's tail, latch drain, NAND and buffer nodes had no wiring capacitance in the
+schematic, only the devices' own, so the latch was far stiffer than a drawn one. Fix: 1 fF of wiring estimate on
+each of these nodes. The run at ff and -30 nA then completes with gear at the channel runs' tolerances and the
+same 32 codes as with the 2 ns clock.
+
+No low-pass filter on the DAC's reference gates
+-----------------------------------------------
+
+A pseudo-resistor and capacitor between each reference diode and its unit's gate was to cut the bias chain's
+flicker before it reaches the DAC. The units draw 16 to 197 pA (N) and 10 to 63 pA (P) of gate current from ss,
+0 C to ff, 70 C, and 100 uV on a unit's gate moves its current by 0.10 to 0.26 %. The gate current flows through
+the filter's resistor, so a 0.1 % error allows about 0.25 MOhm, and a 0.1 Hz corner would then need over 6 uF.
+Putting the resistor inside the reference diode's loop needs a similar capacitance for stability, and a buffer
+that supplies the leakage adds millivolts of offset. The filter was not built, and the noise must be cut in the
+bias block itself.
+
+Layout passes of the OTA and the DAC
+------------------------------------
+
+Three slips met while the OTA, the DAC and Cint were redrawn were caught by LVS:
+
+- The CMFB pair's Metal2 tracks crossed the bus at heights where other rows ran to their own bus lines, and
+  shorted cmfb_out to boostn_out. The pair now sits in a level that spans the spine.
+- A sign error sent the MIM capacitors' leads away from the spine, across the vss plane under the sense
+  capacitors, and shorted five nets to vss. The leads now leave toward the spine.
+- The planted DAC fault is a patch on the drawing script's lines, so the redraw stopped it from applying. It was
+  made again for the moved strap and is still caught by LVS.
+

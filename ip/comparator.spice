@@ -92,4 +92,20 @@ Cw_xm xm vss 2f
 Cw_xp xp vss 2f
 Cw_qi qi vss 2f
 Cw_qbi qbi vss 2f
+* Give the inner nodes their wiring too. With device capacitance alone the tail and drain nodes made the
+* latch so stiff that channel runs stopped with "timestep too small" at the strobe edge.
+Cw_tail tail vss 1f
+Cw_bn bn vss 1f
+Cw_st st vss 1f
+Cw_st2 st2 vss 1f
+Cw_d1 d1 vss 1f
+Cw_d2 d2 vss 1f
+Cw_rstb rstb vss 1f
+Cw_xmb xmb vss 1f
+Cw_xpb xpb vss 1f
+Cw_sb sb vss 1f
+Cw_rb rb vss 1f
+Cw_sn1 sn1 vss 1f
+Cw_rn1 rn1 vss 1f
+Cw_rn2 rn2 vss 1f
 .ends comparator
