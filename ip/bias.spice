@@ -34,12 +34,12 @@ XMNC0b mnc0_m iref nb_x vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=3
 XMN0 nb_x nb_x ns0 vss bias_nstack
 * 20 segments of 48 by 0.5 um, 495 kOhm: gm R about 1.5, which cuts the stack's flicker by 2.5
 * Every stack on nb_x has its own equal resistor, so the ratios hold. XMN0's noise reaches both DAC
-* units and adds coherently, so it is the largest term, and a larger resistor would leave XMNC1 and
-* XMNC2 less than 4 UT of headroom at ss, 1.08 V, 0 C.
+* units and adds coherently, so it is the largest term, but a larger resistor does not fit: XMNC2
+* keeps only 88 mV across itself at ss, 1.08 V, 0 C.
 XRN0 ns0 vss vss rppd w=0.5u l=48u b=19
 
 * Sink for the P unit's reference
-* The stack only gets Vds = Vgs, about 4 UT at the fast corner and 70 C, where a 5 um cascode lets
+* The stack only gets Vds = Vgs, about 3.6 UT at the fast corner and 70 C, where a 5 um cascode lets
 * the current follow the drain by more than 1 %/V. The 20 um cascodes bring that to about 0.5 %/V.
 XMN1 np_x nb_x ns1 vss bias_nstack
 XRN1 ns1 vss vss rppd w=0.5u l=48u b=19
