@@ -255,8 +255,10 @@ design's measured point, and the drawn cells with their extracted wiring capacit
      - The comparator offset target stops in 2 of its 40 samples at ss with "timestep too small".
      - moderate
      - Not fixed. Shorter steps, tighter tolerances, more iterations and extra capacitance on the bias input
-       each moved the stop to other samples (see the design failures).
-     - ``make comparator-offset``, which reports the samples that ran.
+       each moved the stop to other samples. Wiring estimates on the comparator's inner nodes leave one stop at
+       each corner (sample 34 at ss, 22 at ff).
+     - ``make comparator-offset`` at commit af670d5: 39 of 40 samples at ss (sigma 1.57 mV, worst 4.0 mV) and
+       39 of 40 at ff (sigma 2.01 mV, worst 5.75 mV).
    * - D4
      - The datasheet printed a placeholder for the integrator's swing, and its characteristics table opened with
        comparisons between earlier runs.

@@ -463,8 +463,14 @@ new OTA with 100 ns clock edges, and at other points for Cint units spaced 1, 2 
 complete with the 2 ns clock, at abstol 1 pA in some cases, or with reltol 3e-4, so the stop depends on where the
 steps land. Cause: the comparator's tail, latch drain, NAND and buffer nodes had no wiring capacitance in the
 schematic, only the devices' own, so the latch was far stiffer than a drawn one. Fix: 1 fF of wiring estimate on
-each of these nodes. The run at ff and -30 nA then completes with gear at the channel runs' tolerances and the
-same 32 codes as with the 2 ns clock.
+each of these nodes. The run at ff and -30 nA then completed with gear at the channel runs' tolerances and the
+same 32 codes as with the 2 ns clock, but with every change of this pass in, the runs at tt and ss and -30 nA
+still stopped at the same edge (1.153 and 1.453 ms), and the start-up run at ss stopped during the supply ramp
+(42.9 us, node re). Trapezoidal integration stopped the run at ss and +55 nA. The transfer and start-up decks
+now run at reltol 3e-4, the setting that the model bench's channel run has completed at every corner since it
+was taken: all six transfer runs and the start-up run complete, with the same window means (0.2083 % FS) and a
+settling time of 1.219 ms. This costs about a fifth more time in those runs. The comparator's wiring estimates
+are kept, and with them the comparator-offset target runs 39 of its 40 samples at each of ss and ff.
 
 No low-pass filter on the DAC's reference gates
 -----------------------------------------------

@@ -89,12 +89,16 @@ stack to the reference stack's track) is caught by LVS.
 
 | cell | devices and matching | area (um2) | picture |
 |---|---|---|---|
-| integrator_ota | input pair in 2 x 10/1 units interleaved ABBA with dummies at both ends, folding sinks in 5 x 2/2 units alternated with dummies, CMFB pair and both boost pairs in common centroid, a guard ring around each row | 33127 | [png](doc/layout/integrator_ota.png) |
+| integrator_ota | eight levels centred on a Metal3 spine, n half left and p half mirrored right; input pair in 2 x 10/1 units ABBA with dummies, folding sinks ABBAABBAAB over two rows with the NMOS cascodes in a cross quad beside them, loads and PMOS cascodes in one common-centroid row, CMFB pair beside the sense capacitors with vcms between vss tracks, MIM capacitors over the rows | 15922 | [png](doc/layout/integrator_ota.png) |
 | integrator_cint | eight 6.25 pF cap_cmim units in two rows, BAAB under ABBA, with their buses under and over the rows | 37033 | [png](doc/layout/integrator_cint.png) |
 | integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
 | idac | N reference and unit stacks interleaved ABBAABBA in each row with dummies at the ends, P reference and unit split into single fingers in two rows of common-centroid order with dummies, each rppd in two halves stacked R0 R1 R1 R0 beside the pair, PMOS cascodes side by side in wells of their own, guard rings | 19373 | [png](doc/layout/idac.png) |
 
-The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml`. `doc/layout/README.rst` describes the drawing.
+The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
+um2 for the four cells together (125,738 before the second layout pass). `doc/layout/README.rst` describes the
+drawing, with the extracted wiring of the nodes that matter: the CMFB sense node couples 1.44 and 1.43 fF to the
+two outputs (18.9 and 2.9 fF before), foldn and foldp carry 52.8 and 59.8 fF (157 and 167 fF before), and the
+DAC's switched node psw 21.6 fF (84 fF before).
 
 ## Corners and mismatch
 
