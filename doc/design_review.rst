@@ -239,18 +239,20 @@ design's measured point, and the drawn cells with their extracted wiring capacit
      - serious
      - A low-pass filter on the DAC units' gates cannot be built: the units draw 16 to 197 pA (N) and 10 to 63
        pA (P) of gate current from ss, 0 C to ff, 70 C, and 100 uV on a gate moves a unit by 0.1 to 0.26 %, so
-       a filter resistor may be at most about 0.25 MOhm and a 0.1 Hz corner would need microfarads. The noise
-       must be cut inside the bias block. See the row's pending reason.
+       a filter resistor may be at most about 0.25 MOhm. The bias block's own mirrors are degenerated instead:
+       495 kOhm under each NMOS stack on nb_x, whose stacks are twice as wide, and 990 kOhm under the wider PMOS
+       pair. The bias block's share falls to 0.498 pA/rtHz at tt.
      - input_noise_low, the project's own row (at most 1.2 pA/rtHz at every corner), beside the locked
-       input_noise.
+       input_noise: 1.170, 1.188 and 1.149 pA/rtHz at tt, ss and ff in the CI run at commit e62e413.
    * - D2
      - CI's CPU time limits every new row. The circuit fault aimed at model_agreement reruns the model bench at
-       every corner, about 25 CPU-minutes each at tt, which takes CI far past 150 CPU-minutes.
+       every corner, about 25 CPU-minutes each, which takes CI far past 150 CPU-minutes.
      - serious
-     - Three attempts are recorded in the design failures (channel clock edges, the dac_charge run, the
-       channel runs' integration method). The fault stays at release until a channel run costs about half of
-       what it does now.
-     - The README states CI's measured wall and CPU time; the release run holds the fault.
+     - Three attempts are recorded in the design failures (clock edges, the dac_charge run, the integration
+       method), each worth about a tenth of a channel run, against the half that the fault needs. The 100 ns
+       clock edges and the shorter dac_charge run are kept, and the fault stays at release.
+     - The README states CI's measured wall and CPU time; the faulted model bench at tt still reads 44.53 % FS
+       (``signoff sim`` in a patched copy at commit af670d5).
    * - D3
      - The comparator offset target stops in 2 of its 40 samples at ss with "timestep too small".
      - moderate
@@ -290,7 +292,7 @@ design's measured point, and the drawn cells with their extracted wiring capacit
        by about 4 mV at 0.3 V of swing.
      - serious
      - vcms runs between vss tracks in every channel and over a vss plane, with the CMFB pair beside the sense
-       capacitors: 1.44 fF to outn, 1.43 fF to outp and 0.12 fF to dbp.
+       capacitors: 1.45 fF to outn, 1.44 fF to outp and 0.12 fF to dbp.
      - integrator_cm_error on the extracted integrator at every corner; integrator_dc prints the common mode
        at 0.6 V differential in both directions.
    * - L3

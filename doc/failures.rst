@@ -495,3 +495,15 @@ Three slips met while the OTA, the DAC and Cint were redrawn were caught by LVS:
 - The planted DAC fault is a patch on the drawing script's lines, so the redraw stopped it from applying. It was
   made again for the moved strap and is still caught by LVS.
 
+
+Noise of the bias block's mirrors
+---------------------------------
+
+With the DAC's reference gates unfilterable, the bias block's mirrors were degenerated: 495 kOhm of rppd under
+each NMOS stack that shares nb_x, so their ratios hold, and 990 kOhm under the PMOS pair. On the old devices this
+left the cascode XMNC2 only 47 mV at ss, 1.08 V and 0 C, because the resistors' drops stack up in the branch of
+the N sink and the P diode. Twice-wide NMOS stacks and a twice-wide PMOS pair lower VGS by about 25 mV and VSG by
+about 20 mV, which brings XMNC2 back to 88 mV. The bias block's noise falls from 1.092 to 0.498 pA/rtHz at tt, and
+the total to 1.170, 1.188 and 1.149 pA/rtHz at tt, ss and ff. At ff and 70 C the gate leakage on nb_x (about 0.76
+nA) now comes out of the reference, and the DAC's P unit runs 0.3 % lower than before (99.62 nA); the transfer and
+DAC charge rows still hold.

@@ -45,8 +45,8 @@ Cells
      - eight levels centred on a spine of Metal3 columns, each in its own guard ring (CMFB tail, bias and CMFB
        pair, pseudo-resistor pairs, sinks and NMOS cascodes, input pair, boost amplifiers, pair tail, PMOS
        loads), capacitors over the rows beside the spine
-     - 15262
-     - 866.3
+     - 15922
+     - 886.1
    * - idac
      - 52 MOS, six dummy fingers and four rppd halves
      - steering logic and N mirror side by side, P cascodes, P pair and its resistors above them, supplies on
@@ -56,7 +56,8 @@ Cells
 
 The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the
 cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from
-``signoff run signoff/camdelta_core.toml``.
+``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413; the couplings and node wirings quoted
+below are from ``signoff extract`` on the same drawings.
 
 Matching in the OTA
 -------------------
@@ -92,8 +93,8 @@ The groups are placed as follows:
 
 The CMFB pair stands in the bias level under the spine, between the sense capacitors XCSN and XCSP. vcms runs
 between two vss tracks in every channel it uses and between two vss columns in the spine, and the sense
-capacitors' bottom plates lie over a vss plane on Metal4. The extracted sense node couples 1.44 fF to outn,
-1.43 fF to outp and 0.12 fF to dbp. The CMFB loop's break point (cmfb_out, load_gate) and the two boost loops'
+capacitors' bottom plates lie over a vss plane on Metal4. The extracted sense node couples 1.45 fF to outn,
+1.44 fF to outp and 0.12 fF to dbp. The CMFB loop's break point (cmfb_out, load_gate) and the two boost loops'
 break points (boostn_out, boostn_gate, boostp_out, boostp_gate) are separate pins, joined in
 ip/integrator.spice.
 

@@ -24,7 +24,7 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit 85bbf9d, which runs
+Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit e62e413, which runs
 `signoff run` on both configurations in `signoff/`), unless its column names another run. The integrator's OTA,
 its capacitors and reset switch, and the DAC are drawn and extracted (capacitance only). The bias block, the
 input common-mode loop and the comparator stay schematics with estimated wire loads. Corners are tt (1.2 V,
@@ -34,20 +34,21 @@ real-number model with its parameters from the model bench's own block runs at t
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | DC transfer error at +55 and -30 nA, transistors (transfer_typical, transfer_error) | at most 2 % FS | 0.2083 | 0.2083 | 0.2083 | met |
-| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | 0.66 (0 C), 0.54 (70 C) | | met |
-| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | 1.13 (0 C), 1.17 (70 C) | | met |
-| DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.24 | 0.11 | 0.03 | met |
-| input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.521 | 1.571 | 1.445 | met |
-| output common-mode loop phase margin (ota_cmfb_phase_margin, both configurations) | at least 55 deg | 83.01 | 84.23 | 81.33 | met |
+| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | 0.44 (0 C), 0.38 (70 C) | | met |
+| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | 0.94 (0 C), 0.93 (70 C) | | met |
+| DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.28 | 0.12 | 0.18 | met |
+| input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.170 | 1.188 | 1.149 | met |
+| the same noise against the project's own goal (input_noise_low) | at most 1.2 pA/rtHz | 1.170 | 1.188 | 1.149 | met |
+| output common-mode loop phase margin (ota_cmfb_phase_margin, both configurations) | at least 55 deg | 87.48 | 88.19 | 86.31 | met |
 | input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | at least 55 deg | 76.91 | 65.26 | 67.25 | met |
-| integrator loop phase margin with the electrode (integrator_phase_margin) | at least 55 deg | 93.79 | 94.09 | 93.38 | met |
-| gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 75.9 | 75.6 | 79.78 | met |
-| integrator output common mode less vocm, DC with the reset open (integrator_cm_error, the project's own row, `signoff sim` at commit 3d570df) | within 2.5 mV | -0.70 | 5.89 | 1.31 | missed at ss, pending |
-| input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2217 | | met |
-| total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.24 (9.889 + 0.3521) | | | met |
-| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 72.33 | 72.17 | 73.06 | met (stretch met) |
-| model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0.2604 | 0.2604 | met |
-| SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 14.36 | 13.86 | 12.49 | met (stretch) |
+| integrator loop phase margin with the electrode (integrator_phase_margin) | at least 55 deg | 93.85 | 94.14 | 93.66 | met |
+| gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 80.11 | 80.23 | 83.31 | met |
+| integrator output common mode less vocm, DC with the reset open (integrator_cm_error, the project's own row) | within 2.5 mV | -1.13 | 0.11 | 1.36 | met |
+| input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2192 | | met |
+| total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.22 | | | met |
+| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 74.73 | 74.26 | 74.67 | met (stretch met) |
+| model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0 | 0 | met |
+| SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 17.07 | 13.62 | 16.66 | met (stretch) |
 | failed checks of the logic's self-checking bench (logic_failures) | 0 | 0 | | | met |
 | unknown outputs after reset in Icarus (logic_reset_unknowns) | 0 | 0 | | | met |
 | routing DRC and antenna violations of the stock flow (flow_violations) | 0 | 0 | | | met |
@@ -57,27 +58,31 @@ real-number model with its parameters from the model bench's own block runs at t
 The core's DAC row is from the core configuration in the same run. The slack rows are printed at tt because the
 flow bench times the routed logic itself at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
 logic's power is the routed netlist's power report at the typical Liberty with the activity of a +55 nA conversion,
-so the ss and ff total is not given. The model's SQNR is 78.37, 75.72 and 78.34 dB at tt, ss and ff, and the
-single-bit loop's 64.01, 61.86 and 65.85 dB. The transistor channel's mean code at +55 nA over the 96 samples is
-4.41667 at every corner, against the model's 4.41667 at tt and 4.39583 at ss and ff. The model bench's channel run
-completed at its first settings (reltol 3e-4, see `doc/failures.rst`) at every corner. The electrode pole is 16.08,
-14.95 and 18.07 us at tt, ss and ff (plan: at most 20 us), and the peak integrator swing during the transfer runs
-is 0.459 V differential (ff, +55 nA).
+so the ss and ff total is not given. The model's SQNR is 80.09, 77.62 and 78.44 dB at tt, ss and ff, and the
+single-bit loop's 63.02, 64.00 and 61.78 dB. The transistor channel's mean code at +55 nA over the 96 samples is
+4.41667 at every corner, and so is the model's. The model bench's channel run completed at its first settings
+(reltol 3e-4, see `doc/failures.rst`) at every corner. The electrode pole is 16.08, 14.96 and 18.03 us at tt, ss
+and ff (plan: at most 20 us), and the peak integrator swing during the transfer runs is 0.458 V differential (ff,
++55 nA). The noise fell from 1.521, 1.571 and 1.445 pA/rtHz to the figures above when the bias block's mirrors
+were degenerated (its share at tt from 1.092 to 0.498 pA/rtHz), and with it the model's SNDR rose by about 2 dB.
 
-Four planted faults are caught, each in a copy of the project. Three run in every CI run; the fourth, aimed at a
-model row, reruns the model bench at three corners (about 65 CPU-minutes: 22 at tt, timed alone), which would take
-CI to between about 175 and 210 of its 200 CPU-minutes, and so runs at release only (`signoff run signoff/camdelta.toml --release`,
-release = true in its entry). The release run at commit 1c46864 ended SIGNOFF PASS for both configurations with
-all of them caught:
+Four planted faults are caught, each in a copy of the project. Three run in every CI run. The fourth, aimed at a
+model row, reruns the model bench at three corners, which took 75.5 minutes of the CI run's time (about 25 at each
+corner), and CI would then need well over its 150 CPU-minutes. Three recorded attempts at a cheaper channel run
+(`doc/failures.rst`, "CI's CPU time with the model-row fault") each saved about a tenth, so this fault runs at
+release only (`signoff run signoff/camdelta.toml --release`, release = true in its entry). The release run at
+commit 1c46864 ended SIGNOFF PASS for both configurations with all four caught, and on the present circuit the
+faulted model bench at tt (`signoff sim` in a patched copy at commit af670d5) still reads model_agreement 44.53 %
+FS, against a 1 % limit:
 
 | fault | kind | caught by |
 |---|---|---|
 | the common-mode loop's Miller plate returned to n1 instead of the zero resistor (`tests/faults/cmloop_miller_plate_to_n1.patch`) | circuit | input_cm_phase_margin |
 | the DAC's N unit strapped to the reference stack's track (`tests/faults/idac_unit_strap_to_reference.patch`) | layout | the core's LVS |
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
-| the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396) |
+| the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff in the release run at commit 1c46864 (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396), and 44.53 % FS at tt at commit af670d5 |
 
-In the CI runs at commits 4735fcf and 85bbf9d both configurations end SIGNOFF PASS, with the three faults of CI caught, and
+In the CI run at commit e62e413 both configurations end SIGNOFF PASS, with the three faults of CI caught, and
 `signoff/pending` holds no row.
 
 ## Layout of the core
@@ -96,14 +101,16 @@ stack to the reference stack's track) is caught by LVS.
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
 um2 for the four cells together (125,738 before the second layout pass). `doc/layout/README.rst` describes the
-drawing, with the extracted wiring of the nodes that matter: the CMFB sense node couples 1.44 and 1.43 fF to the
+drawing, with the extracted wiring of the nodes that matter: the CMFB sense node couples 1.45 and 1.44 fF to the
 two outputs (18.9 and 2.9 fF before), foldn and foldp carry 52.8 and 59.8 fF (157 and 167 fF before), and the
 DAC's switched node psw 21.6 fF (84 fF before).
 
 ## Corners and mismatch
 
 Each block's short benches were run once, outside CI, at crossed corners with `make crossed` (on the extracted
-core), which holds them to the rows of those benches. The locked corners are unchanged.
+core), which holds them to the rows of those benches. The locked corners are unchanged. The table below was
+recorded before the second layout pass and before the bias block's mirrors were degenerated, and has not been run
+again since; the noise column in particular is from the old bias block.
 
 | case | CMFB margin (deg) | input CM margin, lowest (deg) | boost margin (deg) | tau (us) | DC gain (dB) | swing per side (V) | DAC gain error (%) | DAC charge error (% FS) | noise (pA/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -132,14 +139,16 @@ Fixed-seed mismatch spreads, recorded outside CI on the extracted core:
 | figure | run | samples | mean | sigma | worst |
 |---|---|---|---|---|---|
 | input offset current at tt (nA) | `make input-offset` | 40 | -0.038 | 0.229 | -0.564 |
-| comparator offset at ss (mV) | `make comparator-offset` | 38 of 40 | 0.28 | 1.54 | 4.0 |
-| comparator offset at ff (mV) | `make comparator-offset` | 40 | 0.74 | 2.05 | 5.9 |
+| comparator offset at ss (mV) | `make comparator-offset` at commit af670d5 | 39 of 40 | 0.32 | 1.57 | 4.0 |
+| comparator offset at ff (mV) | `make comparator-offset` at commit af670d5 | 39 of 40 | 0.64 | 2.01 | 5.75 |
 
-Two of the comparator's 40 samples at ss (26 and 37) stopped with "timestep too small" on its bias input during
-the offset ramp, so `make comparator-offset` ends with an error and their offsets are missing from the figures.
-Steps held to 10 ns let both run (0.5 and 3.25 mV), but the same stop then met samples 15 and 23 at ss and 24 at
-ff. Reltol 1e-5, itl4 = 100, abstol 10 pA, gmin 10 pS, minbreak 10 ps, first-order gear and 5 or 40 fF on the
-bias input each left one or more of these five samples stopping at a strobe edge, so the cause is not settled.
+One of the comparator's 40 samples at each corner (34 at ss, 22 at ff) stopped with "timestep too small" on its
+bias input during the offset ramp, so `make comparator-offset` ends with an error and their offsets are missing
+from the figures. Before the comparator's inner nodes got their wiring estimates, samples 26 and 37 at ss stopped
+the same way. Steps held to 10 ns let both run (0.5 and 3.25 mV), but the same stop then met samples 15 and 23 at
+ss and 24 at ff. Reltol 1e-5, itl4 = 100, abstol 10 pA, gmin 10 pS, minbreak 10 ps, first-order gear and 5 or 40
+fF on the bias input each left one or more samples stopping at a strobe edge, so the cause is not settled. The
+input offset figures were recorded before the second layout pass.
 The integrator's output common mode spreads by -30 to +27 mV (sigma 12.9 mV) over the same 40 samples of the
 input offset bench.
 
@@ -240,15 +249,17 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
-`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 85bbf9d)
-took 33.6 minutes of wall time on 8 cores (the aim was 30) and 134.3 minutes of CPU time (user 133.2 plus sys
-1.1); the one before, at commit 4735fcf, printed the same row and model-bench figures and took 27.0 minutes and
-107.9 CPU-minutes (user 106.9 plus sys 1.0). Its longest runs are the model bench's transistor channels, about
-18 CPU-minutes at each corner, which signoff starts about 6 minutes in, after the transfer runs, and which end last. From the CPU time, a 2-core
-machine needs at least about 55 to 70 minutes. The release run at commit 1c46864 (`signoff run --release` on both
-configurations, with the model-row fault, after the build) took 61.5 minutes of wall time and 177.0 minutes of
-CPU time. The CI run at commit d1d1cc0, with the same benches but for the noise bench's DC trim, took 37.5
-minutes and 143.4 CPU-minutes; what the spread between these runs comes from was not looked into.
+`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit e62e413)
+took 35.3 minutes of wall time on 8 cores (the aim was 30) and 145.5 minutes of CPU time (user 144.3 plus sys
+1.3), against a budget of 150. From the CPU time, a 2-core machine needs at least about 73 minutes. Its longest
+runs are the model bench's three (about 25 CPU-minutes each, most of it the 105-cycle channel run), the six
+transfer runs and the start-up run (about 6 to 7 CPU-minutes each) and the 80 dac_charge runs (about 16 to 20
+CPU-seconds each), timed one at a time outside CI. The project's own rows input_noise_low and
+integrator_cm_error read figures of the noise and integrator_loop benches, which CI runs anyway, so they add no
+CPU time. The transfer and start-up decks run at reltol 3e-4, which costs about a fifth more than 1e-3 in those
+runs (see `doc/failures.rst`), and the 100 ns clock edges and the shorter dac_charge run each save about a tenth
+of their benches' time. An earlier run of the same benches with the start-up run stopped early (commit af670d5,
+other work running beside it) took 41.4 minutes and 148.7 CPU-minutes.
 
 ## Repository
 
@@ -270,7 +281,8 @@ minutes and 143.4 CPU-minutes; what the spread between these runs comes from was
 Every part of the specification is built. Every analog block is transistors at every corner, the core is drawn,
 DRC and LVS clean and extracted, and every transistor row runs on the extracted core. The real-number model takes
 its parameters from block runs at each corner and agrees with the transistors at +55 nA at every corner, every row
-of both locked files is met, the logic has its self-checking bench, reset test and routed flow with its power, and
-four planted faults are caught (three in CI, the one aimed at a model row at release). `signoff/pending` is
-empty.
+of both locked files and every row of the project's own is met, the logic has its self-checking bench, reset test
+and routed flow with its power, and four planted faults are caught (three in CI, the one aimed at a model row at
+release, for CI's CPU time). `signoff/pending` is empty. The comparator-offset target still loses one of its 40
+samples at each corner to a solver stop.
 `doc/datasheet.md` is the user guide, with its plots in `doc/plots`.

@@ -86,13 +86,8 @@ is reset. The reset opens at a slot 0, and the first decision comes at the end o
 
 ## Electrical characteristics
 
-Each figure comes from the CI run on a clean clone at commit 85bbf9d (`bash .ci/run`), except where its source
-names another run; the run at commit 4735fcf printed the same row and model-bench figures. Its row figures and the model bench's block figures equal those of the CI run at commit d1d1cc0
-but for the SNDR at tt (72.33 against 72.32 dB), after the noise bench's DC trim; its other printed figures were
-not compared. The plots are drawn from the run folders of the earlier CI run at commit 0cad5a5: of the 1358
-figures that the runs at 0cad5a5 and d1d1cc0 both print (the model bench at tt, which finished only in the later
-run, aside), 1345 are equal, and the 13 that differ are the noise bench's operating point (by under 0.1 mV) and its
-two smallest noise parts (below 0.002 pA/rtHz). The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
+Each figure comes from the CI run on a clean clone at commit e62e413 (`bash .ci/run`), except where its source
+names another run. The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
 the lower and higher of those. "Extracted" runs have the integrator's OTA, capacitors and reset switch and the DAC
 extracted from their layout (capacitance only), with the bias block, input common-mode loop and comparator as
 schematics with estimated wire loads.
@@ -103,30 +98,31 @@ schematics with estimated wire loads.
 | resolution (one code) | | 12.5 | | nA | design |
 | output rate | | 10 | | kS/s | design |
 | DC transfer error at +55 and -30 nA, mean of 24 codes after 8 | | 0.2083 | 0.2083 | % FS | extracted, transfer rows |
-| DAC charge error, codes +7 and -5, 40 mismatch samples at ss, 0 and 70 C | | | 0.66 | % FS | extracted, dac_charge_error |
-| DAC extra charge per pulse, either sign, the same samples | | | 1.17 | fC | extracted, dac_charge |
-| DAC gain error, the same samples | -0.66 | | 0.74 | % | extracted, dac_charge |
-| input offset current, 40 mismatch samples at tt (sigma 0.229) | -0.564 | -0.038 | | nA | extracted, `make input-offset` |
-| input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.445 | 1.521 | 1.571 | pA/rtHz | extracted, input_noise |
-| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 72.17 | 72.33 | 73.06 | dB | model |
-| SQNR, noise off, the same sine | 75.72 | 78.37 | 78.37 | dB | model |
-| SQNR of the single-bit loop at the same comparator rate | 61.86 | 64.01 | 65.85 | dB | model |
-| SQNR advantage over the single-bit loop | 12.49 | 14.36 | 14.36 | dB | model |
-| model against transistors, mean code at +55 nA over 96 samples | | 0 | 0.2604 | % FS | model and extracted, model_agreement |
-| integrator DC gain | 78.48 | 87.78 | 88.14 | dB | extracted, model bench's block run |
-| integrator linear swing per side (6 dB gain drop), lower of both directions | 0.307 | 0.365 | 0.44 | V | extracted, model bench's block run |
-| integrating capacitance per side | 22.74 | 25.15 | 27.64 | pF | extracted, model bench's block run |
-| electrode pole | 14.9548 | 16.0808 | 18.0698 | us | extracted, integrator_loop |
-| output common-mode loop phase margin | 81.33 | 83.01 | 84.23 | deg | extracted, ota_cmfb_phase_margin |
+| DAC charge error, codes +7 and -5, 40 mismatch samples at ss, 0 and 70 C | | | 0.44 | % FS | extracted, dac_charge_error |
+| DAC extra charge per pulse, either sign, the same samples | | | 0.94 | fC | extracted, dac_charge |
+| DAC gain error, the same samples | -0.51 | | 0.31 | % | extracted, dac_charge |
+| input offset current, 40 mismatch samples at tt (sigma 0.229) | -0.564 | -0.038 | | nA | extracted, `make input-offset` before the second layout pass |
+| input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.149 | 1.170 | 1.188 | pA/rtHz | extracted, input_noise and input_noise_low |
+| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 74.26 | 74.73 | 74.73 | dB | model |
+| SQNR, noise off, the same sine | 77.62 | 80.09 | 80.09 | dB | model |
+| SQNR of the single-bit loop at the same comparator rate | 61.78 | 63.02 | 64.00 | dB | model |
+| SQNR advantage over the single-bit loop | 13.62 | 17.07 | 17.07 | dB | model |
+| model against transistors, mean code at +55 nA over 96 samples | | 0 | 0 | % FS | model and extracted, model_agreement |
+| integrator DC gain | 74.84 | 87.33 | 88.12 | dB | extracted, model bench's block run |
+| integrator linear swing per side (6 dB gain drop), lower of both directions | 0.3227 | 0.3674 | 0.459 | V | extracted, model bench's block run |
+| integrating capacitance per side | 22.8 | 25.15 | 27.64 | pF | extracted, model bench's block run |
+| electrode pole | 14.958 | 16.082 | 18.030 | us | extracted, integrator_loop |
+| integrator output common mode less vocm, DC with the reset open | -1.13 | -1.13 | 1.36 | mV | extracted, integrator_cm_error |
+| output common-mode loop phase margin | 86.31 | 87.48 | 88.19 | deg | extracted, ota_cmfb_phase_margin |
 | input common-mode loop phase margin, lowest of -100, 0 and +100 nA | 65.26 | 76.91 | 76.91 | deg | extracted, input_cm_phase_margin |
-| integrator loop phase margin | 93.38 | 93.79 | 94.09 | deg | extracted, integrator_phase_margin |
-| gain-boost loop phase margin, weaker side | 75.6 | 75.9 | 79.78 | deg | extracted, boost_phase_margin |
-| comparator offset, 40 mismatch samples at ss and ff (sigma 1.54 and 2.05) | | | 5.9 | mV | schematic, `make comparator-offset` |
-| comparator decision time, 1 mV | 1.115 | 1.452 | 2.627 | ns | schematic, model bench's block run |
-| start-up, inputs within 10 mV of 0.35 V after a 100 us supply ramp, ss | | | 1.2217 | ms | extracted, startup_time |
-| power, analog, idle | | 9.889 | | uW | extracted, total_power |
+| integrator loop phase margin | 93.66 | 93.85 | 94.14 | deg | extracted, integrator_phase_margin |
+| gain-boost loop phase margin, weaker side | 80.11 | 80.11 | 83.31 | deg | extracted, boost_phase_margin |
+| comparator offset, 39 of 40 mismatch samples at ss and at ff (sigma 1.57 and 2.01) | | | 5.75 | mV | schematic, `make comparator-offset` at commit af670d5 |
+| comparator decision time, 1 mV | 1.161 | 1.518 | 2.776 | ns | schematic, model bench's block run |
+| start-up, inputs within 10 mV of 0.35 V after a 100 us supply ramp, ss | | | 1.2192 | ms | extracted, startup_time |
+| power, analog, idle | | 9.867 | | uW | extracted, total_power |
 | power, logic, routed netlist with a +55 nA conversion's activity | | 0.3521 | | uW | routed netlist, total_power |
-| power, total at 1.2 V | | 10.24 | | uW | total_power |
+| power, total at 1.2 V | | 10.22 | | uW | total_power |
 | logic setup slack, slow and fast Liberty, 5 % derate | 1873.3558 | | | ns | routed netlist, flow |
 | logic hold slack, slow and fast Liberty, 5 % derate | 0.1232 | | | ns | routed netlist, flow |
 
@@ -200,7 +196,7 @@ within 1.5 codes (18.75 nA) of the mean of the last 24 codes, counted from the f
 The transistor channel settles later than the model after a large step during conversion and after an overload,
 because its integrator reaches 1.12 to 1.19 V differential on the way without losing charge, where the model
 at typical parameters clips at 0.6 V (the model bench takes the swing from the integrator's 6 dB gain drop,
-INTEGRATOR_SWING_TT V differential at tt). With a 1.2 V swing the model
+0.735 V differential at tt). With a 1.2 V swing the model
 gives the transistors' codes for -50 to +50 nA (60 samples) and 95 samples for the overload. During the +250 nA
 hold, in_p rose to 0.554 V, about 0.2 V above its 0.35 V target. Every case ends within 1.04 nA of its input.
 For a conversion that must be right from its first sample, hold the channel in reset until the input has
@@ -213,6 +209,6 @@ settled, and discard the first 40 samples after a full-scale step or 100 samples
 - The SNDR, the SQNR and the spectra are from the model. A transistor run of 65536 samples is out of reach.
 - Steps and overload were run on transistors at tt for three cases only.
 - Mismatch is sampled for the DAC charge error (ss), the input offset current (tt) and the comparator offset (ss
-  and ff). Two of the comparator's 40 samples at ss stopped with "timestep too small" and are missing from its
-  figures.
+  and ff). One of the comparator's 40 samples at each corner stopped with "timestep too small" and is missing
+  from its figures.
 - The logic's power is taken at the typical Liberty only, so the total power is given at tt only.
