@@ -613,6 +613,22 @@ def arrange(pattern, groups):
     return [groups[label]() if callable(groups[label]) else next(taken[label]) for label in pattern]
 
 
+def guard_ring(row, low, high):
+    """Tie ring around a row's devices and channels from low to high, joined to the row's rail and its guards."""
+    row.ring = (row.left - RING_MARGIN - RING, low - 1.0 - RING, row.right + RING_MARGIN + RING, high + 1.0 + RING)
+    x1, y1, x2, y2 = row.ring
+    tap_ring(row.canvas, x1, y1, x2, y2, "n" if row.rail == "vdd" else "p", RING)
+    via_at(row.canvas, x1 + RING / 2, row.sd.tracks[row.rail], "Metal1", "Metal2")
+    row.sd.reach[row.rail].append(x1 + RING / 2)
+
+    # guard tracks on the ring's own net end on the ring
+    for channel in row.channels():
+        for y, guard, _ in channel.guards:
+            if guard == row.rail:
+                via_at(row.canvas, x1 + RING / 2, y, "Metal1", "Metal2")
+                channel.guard_reach[guard].append(x1 + RING / 2)
+
+
 class Row:
     """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
 
@@ -672,19 +688,7 @@ class Row:
         # guard ring around devices and channels
         low = self.sd.span()[0] if self.sd.tracks else self.y
         high = self.gate.span()[1] if gate_nets else self.top + 1.0
-        self.ring = (self.left - RING_MARGIN - RING, low - 1.0 - RING, self.right + RING_MARGIN + RING,
-                     high + 1.0 + RING)
-        x1, y1, x2, y2 = self.ring
-        tap_ring(self.canvas, x1, y1, x2, y2, "n" if self.rail == "vdd" else "p", RING)
-        via_at(self.canvas, x1 + RING / 2, self.sd.tracks[self.rail], "Metal1", "Metal2")
-        self.sd.reach[self.rail].append(x1 + RING / 2)
-
-        # guard tracks on the ring's own net end on the ring
-        for channel in self.channels():
-            for y, guard, _ in channel.guards:
-                if guard == self.rail:
-                    via_at(self.canvas, x1 + RING / 2, y, "Metal1", "Metal2")
-                    channel.guard_reach[guard].append(x1 + RING / 2)
+        guard_ring(self, low, high)
 
     def channels(self):
         return [self.sd, self.gate]
@@ -809,19 +813,7 @@ class DoubleRow:
                 gates.drop(item.gate, pad.center().x, pad.bottom if side == "bottom" else pad.top)
 
         # guard ring around devices and channels
-        low = self.lower_gate.span()[0]
-        high = self.upper_gate.span()[1]
-        self.ring = (self.left - RING_MARGIN - RING, low - 1.0 - RING, self.right + RING_MARGIN + RING,
-                     high + 1.0 + RING)
-        x1, y1, x2, y2 = self.ring
-        tap_ring(self.canvas, x1, y1, x2, y2, "n" if self.rail == "vdd" else "p", RING)
-        via_at(self.canvas, x1 + RING / 2, self.sd.tracks[self.rail], "Metal1", "Metal2")
-        self.sd.reach[self.rail].append(x1 + RING / 2)
-        for channel in self.channels():
-            for y, guard, _ in channel.guards:
-                if guard == self.rail:
-                    via_at(self.canvas, x1 + RING / 2, y, "Metal1", "Metal2")
-                    channel.guard_reach[guard].append(x1 + RING / 2)
+        guard_ring(self, self.lower_gate.span()[0], self.upper_gate.span()[1])
 
     def channels(self):
         return [self.sd, self.lower_gate, self.upper_gate]
