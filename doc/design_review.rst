@@ -33,9 +33,11 @@ test comes with a later part says so.
        strobe time, free first cycle, comparator offset, OTA gain and clipping, DAC gain and per-pulse charge.
      - model_agreement: the model bench runs the channel on transistors at +55 nA for 105 cycles at each corner
        and compares the mean of 96 codes after 8 with the model's: 0 % FS at tt and 0.26 % FS at ss and ff in
-       the CI runs at commits dc6024c, d1d1cc0, 4735fcf and 85bbf9d. A planted differential input current in the common-mode
-       loop, which the model does not carry, is aimed at it and runs at release only, for its CPU cost; in the
-       release run at commit 1c46864 it is caught at every corner (44.53, 46.35 and 42.19 % FS at tt, ss and ff).
+       the CI runs at commits dc6024c, d1d1cc0, 4735fcf and 85bbf9d, and 0 % FS at every corner in the CI run at
+       commit e62e413. A planted differential input current in the common-mode loop, which the model does not
+       carry, is aimed at it and runs at release only, for its CPU cost; in the release run at commit 1c46864 it
+       is caught at every corner (44.53, 46.35 and 42.19 % FS at tt, ss and ff), and at commit af670d5 the
+       faulted model bench at tt still reads 44.53 % FS.
    * - 3
      - Mismatch of the input common-mode loop's output devices is a differential input current; small sinks at
        200 nA give a 3-sigma offset of about 4.5 % of full scale, and no row samples it.
@@ -100,7 +102,7 @@ test comes with a later part says so.
      - Measured CI time in the README. The channel runs use looser tolerances where the figures do not move, and
        the faults in CI run short benches; the circuit fault aimed at a model row runs at release only, for its
        cost. The CI runs at commits 4735fcf and 85bbf9d took 27.0 and 33.6 minutes on 8 cores and 107.9 and
-       134.3 CPU-minutes.
+       134.3 CPU-minutes, and the one at commit e62e413 35.3 minutes and 145.5 CPU-minutes.
    * - 13
      - A full-scale step from reset is still 14 nA off after 8 samples, and inputs beyond +-175 nA take about 100
        samples to recover. No requirement covers them.
