@@ -12,8 +12,11 @@
 vdd vdd 0 {vdd}
 ibias ib 0 100n
 
-* strobe and reset, 1 ns edges
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u {period})
+* strobe and reset; the strobe comes through the kit's buffer, as in the channel,
+* so its edge has the shape the comparator sees there (an ideal 1 ns ramp stopped
+* some mismatch samples with a timestep collapse on ib)
+vclk clkr 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u {period})
+xclkbuf clk clkr vdd 0 sg13g2_buf_1
 vrst rst 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
 
 * differential input
