@@ -1,5 +1,5 @@
 * input common-mode loop gain
-.include ip/cmloop.spice
+.include ip/cmloop_core.spice
 .include ip/integrator_ota.spice
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
@@ -57,18 +57,13 @@ foreach current -100e-9 0 100e-9
   alter vinj acmag=1
   alter iinj acmag=0
   op
+  * The extracted core's devices are renumbered, so only node voltages are probed inside it.
   let idd = -i(vdd)*1e6
   let vin = (v(in_p)+v(in_n))/2
-  let iq = @n.x1.xmno_p.xs1.nsg13_lv_nmos[ids]*1e9
-  let gm1 = @n.x1.xma1.nsg13_lv_pmos[gm] + @n.x1.xmb1.nsg13_lv_pmos[gm]
-  let go1 = @n.x1.xma1.nsg13_lv_pmos[gds] + @n.x1.xmb1.nsg13_lv_pmos[gds] + @n.x1.xmn4.nsg13_lv_nmos[gds]
-  let gain1 = 20*log10(gm1/go1)
-  let headroom = (v(x1.n1) - @n.x1.xmn4.nsg13_lv_nmos[vdss])*1e3
+  let n1 = v(x1.n1)*1e3
   echo "idd_ua_{$case} = $&idd"
   echo "vin_cm_{$case} = $&vin"
-  echo "iq_na_{$case} = $&iq"
-  echo "stage1_gain_db_{$case} = $&gain1"
-  echo "mn4_headroom_mv_{$case} = $&headroom"
+  echo "n1_mv_{$case} = $&n1"
   if abs(vin - 0.35) > 5e-3
     echo "error: operating point off (inputs at $&vin V)"
     quit 1

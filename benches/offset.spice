@@ -4,6 +4,7 @@ input offset current bench
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
 .include ip/integrator.spice
+.include ip/cmloop_core.spice
 .include ip/cmloop.spice
 .include ip/idac.spice
 .include benches/include/electrodes.spice

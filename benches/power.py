@@ -31,6 +31,7 @@ DECK = """camdelta power: idle channel with the logic through d_cosim
 .include {netlist}
 .param iin=0
 .include {root}/ip/integrator.spice
+.include {root}/ip/cmloop.spice
 .include {root}/ip/modulator.spice
 .include {root}/benches/include/electrodes.spice
 .include {root}/benches/include/logic.spice

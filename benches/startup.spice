@@ -5,6 +5,8 @@ camdelta startup: supply ramp with the electrodes charged the wrong way
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
 .include ip/integrator.spice
+.include ip/cmloop_core.spice
+.include ip/cmloop.spice
 .include ip/modulator.spice
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice

@@ -7,6 +7,8 @@ camdelta step: whole channel with a step of the electrode current
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
 .include ip/integrator.spice
+.include ip/cmloop_core.spice
+.include ip/cmloop.spice
 .include ip/modulator.spice
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice

@@ -8,6 +8,8 @@ camdelta transfer: whole channel with the logic through d_cosim
 .include ip/integrator_cint.spice
 .include ip/integrator_reset.spice
 .include ip/integrator.spice
+.include ip/cmloop_core.spice
+.include ip/cmloop.spice
 .include ip/modulator.spice
 .include benches/include/electrodes.spice
 .include benches/include/logic.spice

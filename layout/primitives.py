@@ -516,6 +516,7 @@ class Rows:
 # Matched units
 
 SPACING = 1.0
+TIE = 0.5
 WELL_GAP = 3.0
 RING = 0.5
 RING_MARGIN = 1.5
@@ -524,7 +525,7 @@ RING_MARGIN = 1.5
 class Unit:
     """One PCell: its strips' nets from left to right and its gate net."""
 
-    def __init__(self, name, w, l, ng, strips, gate, own_well=None):
+    def __init__(self, name, w, l, ng, strips, gate, own_well=None, well=None):
         self.name = name
         self.w = w
         self.l = l
@@ -532,6 +533,7 @@ class Unit:
         self.strips = strips
         self.gate = gate
         self.own_well = own_well
+        self.well = well
 
 
 def unit(name, w, l, ng, even, odd, gate):
@@ -640,21 +642,31 @@ class Row:
         self.kind = kind
         self.units = units
         self.y = y
-        self.rail = "vss" if kind == "nmos" or any(u.own_well for u in units) else "vdd"
+        self.rail = "vss" if kind == "nmos" or any(u.own_well or u.well for u in units) else "vdd"
         self.devices = []
         self.taps = []
 
     def place(self):
         x = self.x
-        for item in self.units:
-            if item.own_well:
+        wells = []
+        for index, item in enumerate(self.units):
+            if item.own_well or (item.well and (index == 0 or self.units[index - 1].well != item.well)):
                 # well tie first, its well merged with the device's
                 tap_strip(self.canvas, x, self.y, x + 0.5, self.y + item.w / item.ng, "n")
-                self.taps.append((x + 0.25, item.own_well))
+                self.taps.append((x + 0.25, item.own_well or item.well))
+                if item.well:
+                    wells.append([x, None])
                 x += 1.0
             device = mos(self.canvas, self.kind, x, self.y, item.w, item.l, item.ng)
             self.devices.append((item, device))
-            x = device.active.right + (WELL_GAP if item.own_well else SPACING)
+            if item.well:
+                wells[-1][1] = device.active.right
+            x = device.active.right + _gap(item, self.units[index + 1] if index + 1 < len(self.units) else None)
+
+        # one well over each run of units that share a well net
+        top = max(d.active.top for _, d in self.devices)
+        for x1, x2 in wells:
+            self.canvas.rect("NWell", x1 - 0.31, self.y - 0.31, x2 + 0.31, top + 0.31)
         self.left = min(d.active.left for _, d in self.devices) - (1.0 if self.taps else 0.0)
         self.right = max(d.active.right for _, d in self.devices)
         self.top = max(d.active.top for _, d in self.devices)
@@ -675,6 +687,8 @@ class Row:
             for strip, net in zip(device.strips, item.strips):
                 if net is not None:
                     self.sd.drop(net, strip.center().x, strip.bottom)
+                else:
+                    inner_strip(self.canvas, strip, -1)
             pad = gate_strap(self.canvas, device, "top")
             if item.own_well:
                 # gate to the middle strip, which is also the well's node
@@ -705,21 +719,34 @@ def row_width(layout, kind, units):
     total = 0.0
     for index, item in enumerate(units):
         body, _ = outline(layout, kind, w=item.w, l=item.l, ng=item.ng)
-        total += (1.0 if item.own_well else 0.0) + body.width()
+        starts_well = item.well and (index == 0 or units[index - 1].well != item.well)
+        total += (1.0 if item.own_well or starts_well else 0.0) + body.width()
         if index < len(units) - 1:
-            total += WELL_GAP if item.own_well else SPACING
+            total += _gap(item, units[index + 1])
     return total
 
 
-def strip_offsets(layout, kind, units):
-    """Centres of every source and drain strip of a row of units, from the row's start."""
-    offsets = []
-    x = 0.0
-    for item in units:
-        body, metal = outline(layout, kind, w=item.w, l=item.l, ng=item.ng)
-        offsets += [x + box.center().x - body.left for box in metal]
-        x += body.width() + SPACING
-    return offsets
+def _gap(item, following):
+    """Space after a unit: a well's width of it where the unit or the next one is in a well of another net."""
+    if item.own_well:
+        return WELL_GAP
+    if following is not None and (item.well or following.well) and item.well != following.well:
+        return WELL_GAP
+    return SPACING
+
+
+METAL1_AREA = 0.1
+
+
+def inner_strip(canvas, strip, direction):
+    """Grow the Metal1 of a strip that nothing joins to the minimum area, upward (1) or downward (-1)."""
+    height = METAL1_AREA / strip.width()
+    if strip.height() >= height:
+        return
+    if direction > 0:
+        canvas.rect("Metal1", strip.left, strip.bottom, strip.right, strip.bottom + height)
+    else:
+        canvas.rect("Metal1", strip.left, strip.top - height, strip.right, strip.top)
 
 
 class DoubleRow:
@@ -731,8 +758,10 @@ class DoubleRow:
     """
 
     CLEARANCE = 0.5
+    BORDER_GAP = 1.0
+    STRAP = 0.5
 
-    def __init__(self, canvas, kind, lower, upper, y, order, guards=None, x=0.0):
+    def __init__(self, canvas, kind, lower, upper, y, order, guards=None, x=0.0, border=None, ties=False):
         self.canvas = canvas
         self.kind = kind
         self.lower = lower
@@ -742,6 +771,11 @@ class DoubleRow:
         self.order = order
         self.guards = guards
         self.centre = x
+        self.border = border
+        # with ties, a well or substrate tie stands between neighbouring units, for wide units in a large well
+        self.gap = 2 * SPACING + TIE if ties else SPACING
+        self.tied = ties
+        self.ties = {"bottom": [], "top": []}
         self.rail = "vss" if kind == "nmos" else "vdd"
 
     def _gate_nets(self, units):
@@ -763,37 +797,81 @@ class DoubleRow:
 
     def depth(self):
         """Height from the ring's bottom edge to the lower devices."""
-        return RING + 1.0 + 0.15 + Channel.PITCH * (self._tracks(self._gate_nets(self.lower)) - 1) + 1.2
+        edge = self.border[0] + self.STRAP + self.BORDER_GAP if self.border else 0.0
+        return RING + 1.0 + edge + 0.15 + Channel.PITCH * (self._tracks(self._gate_nets(self.lower)) - 1) + 1.2
 
-    def _place_row(self, units, x, y):
+    def _place_row(self, units, x, y, side):
         devices = []
-        for item in units:
+        for index, item in enumerate(units):
+            if index and self.tied:
+                tie_x = x - SPACING - TIE
+                height = min(item.w / item.ng, units[index - 1].w / units[index - 1].ng)
+                tap_strip(self.canvas, tie_x, y, tie_x + TIE, y + height, "n" if self.kind == "pmos" else "p")
+                self.ties[side].append((tie_x + TIE / 2, y, y + height))
             device = mos(self.canvas, self.kind, x, y, item.w, item.l, item.ng)
             devices.append((item, device))
-            x = device.active.right + SPACING
+            x = device.active.right + self.gap
         return devices
 
-    def place(self):
+    def _outline(self, units):
+        """Width of a row of units, and the centres of its strips and ties from the row's start."""
         layout = self.canvas.layout
-        lower_x = self.centre - row_width(layout, self.kind, self.lower) / 2
-        self.lower_devices = self._place_row(self.lower, lower_x, self.y)
+        offsets = []
+        x = 0.0
+        width = 0.0
+        for index, item in enumerate(units):
+            if index and self.tied:
+                offsets.append(x - SPACING - TIE / 2)
+            body, metal = outline(layout, self.kind, w=item.w, l=item.l, ng=item.ng)
+            offsets += [x + box.center().x - body.left for box in metal]
+            x += body.width() + self.gap
+            width += body.width() + (self.gap if index < len(units) - 1 else 0.0)
+        return width, offsets
+
+    def place(self):
+        lower_x = self.centre - self._outline(self.lower)[0] / 2
+        self.lower_devices = self._place_row(self.lower, lower_x, self.y, "bottom")
         lower_top = max(d.active.top for _, d in self.lower_devices)
         self.sd_y = lower_top + 1.0
         upper_y = self.sd_y + Channel.PITCH * (self._tracks(self._sd_nets()) - 1) + 1.0
 
-        # shift the upper row until its strips clear the lower row's
+        # shift the upper row until its strips and ties clear the lower row's
         taken = [strip.center().x for _, device in self.lower_devices for strip in device.strips]
-        upper_x = self.centre - row_width(layout, self.kind, self.upper) / 2
-        offsets = strip_offsets(layout, self.kind, self.upper)
+        taken += [x for x, _, _ in self.ties["bottom"]]
+        upper_width, offsets = self._outline(self.upper)
+        upper_x = self.centre - upper_width / 2
         shift = 0.0
         while any(abs(upper_x + shift + offset - x) < self.CLEARANCE for offset in offsets for x in taken):
             shift = round(shift + 0.05, 3)
-        self.upper_devices = self._place_row(self.upper, upper_x + shift, upper_y)
+        self.upper_devices = self._place_row(self.upper, upper_x + shift, upper_y, "top")
 
         devices = [d for _, d in self.lower_devices + self.upper_devices]
         self.left = min(d.active.left for d in devices)
         self.right = max(d.active.right for d in devices)
         self.top = max(d.active.top for d in devices)
+        self.edges = []
+        if self.border:
+            self._place_border()
+
+    def _place_border(self):
+        """A dummy row of narrow fingers of the given width and length along the bottom and top edges of the array."""
+        width, length = self.border
+        layout = self.canvas.layout
+        pitch = (outline(layout, self.kind, w=2 * width, l=length, ng=2)[0].width()
+                 - outline(layout, self.kind, w=width, l=length, ng=1)[0].width())
+        fingers = max(1, round((self.right - self.left) / pitch))
+        body, _ = outline(layout, self.kind, w=fingers * width, l=length, ng=fingers)
+        x = self.centre - body.width() / 2
+        lower_tracks = self._tracks(self._gate_nets(self.lower))
+        upper_tracks = self._tracks(self._gate_nets(self.upper))
+        lower_bottom = min(d.active.bottom for _, d in self.lower_devices)
+        below = lower_bottom - 1.2 - Channel.PITCH * (lower_tracks - 1) - 0.15 - self.BORDER_GAP - width
+        above = self.top + 1.2 + Channel.PITCH * (upper_tracks - 1) + 0.15 + self.BORDER_GAP
+        for y, side in ((below, "bottom"), (above, "top")):
+            device = mos(self.canvas, self.kind, x, y, fingers * width, length, fingers)
+            self.edges.append((device, side))
+        self.left = min(self.left, x)
+        self.right = max(self.right, x + body.width())
 
     def wire(self):
         self.sd = Channel(self.canvas, self.sd_y, self._sd_nets(), guards=self.guards)
@@ -809,11 +887,31 @@ class DoubleRow:
                 for strip, net in zip(device.strips, item.strips):
                     if net is not None:
                         self.sd.drop(net, strip.center().x, strip.top if side == "bottom" else strip.bottom)
+                    else:
+                        inner_strip(self.canvas, strip, 1 if side == "bottom" else -1)
                 pad = gate_strap(self.canvas, device, side)
                 gates.drop(item.gate, pad.center().x, pad.bottom if side == "bottom" else pad.top)
+            for x, bottom, top in self.ties[side]:
+                self.sd.drop(self.rail, x, top if side == "bottom" else bottom)
 
-        # guard ring around devices and channels
-        guard_ring(self, self.lower_gate.span()[0], self.upper_gate.span()[1])
+        # guard ring around devices and channels, with the edge dummies tied to it
+        low, high = self.lower_gate.span()[0], self.upper_gate.span()[1]
+        pads = [(device, side, gate_strap(self.canvas, device, side)) for device, side in self.edges]
+        for device, side, pad in pads:
+            low = min(low, pad.bottom)
+            high = max(high, pad.top)
+        guard_ring(self, low, high)
+        for device, side, pad in pads:
+            rail_y = self.ring[1] + RING / 2 if side == "bottom" else self.ring[3] - RING / 2
+            tie_dummy(self.canvas, device, side, pad, rail_y)
 
     def channels(self):
         return [self.sd, self.lower_gate, self.upper_gate]
+
+
+def tie_dummy(canvas, device, side, pad, rail_y):
+    """Join a dummy's strips to its gate strap and run them all to a rail on the strap's side."""
+    canvas.rect("Metal1", device.strips[0].left, pad.bottom, device.strips[-1].right, pad.top)
+    for strip in device.strips:
+        end = strip.top if side == "top" else strip.bottom
+        stub(canvas, "Metal1", strip.center().x, end, rail_y, 0.16)

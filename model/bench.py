@@ -13,7 +13,7 @@ from measure.common import MeasureError, check_logic_times, read_table, report
 from model import run as model
 
 ROOT = Path.cwd()
-CELLS = ("bias", "integrator_ota", "integrator_cint", "integrator_reset", "cmloop", "comparator", "idac")
+CELLS = ("bias", "integrator_ota", "integrator_cint", "integrator_reset", "cmloop_core", "comparator", "idac")
 BENCHES = ROOT / "benches"
 
 AGREEMENT_INPUT = 55e-9
