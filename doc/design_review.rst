@@ -179,8 +179,9 @@ corners, the transfer bench's waveforms at tt and the ideal loop at inputs other
        are 1.2/2, so n1 sits higher. The second stage takes its gate bias from a line of its own, because
        gate-drain leakage from XMP6 into the shared line made the loop read positive feedback below a few Hz at
        70 C.
-     - input_cm_loop prints the first stage's gain (stage1_gain_db) and XMN4's headroom (mn4_headroom_mv) at
-       every corner.
+     - input_cm_loop printed the first stage's gain (stage1_gain_db) and XMN4's headroom (mn4_headroom_mv) at
+       every corner on the schematic. The extracted core's devices are renumbered, so it now prints n1's level
+       (n1_mv) instead.
    * - C4
      - The integrator's output common mode was 22.6 mV off at ff, because DIBL put the CMFB tail 10 to 37 %
        above its ratio.
