@@ -36,6 +36,7 @@ XMN0 nb_x nb_x ns0 vss bias_nstack
 * Every stack on nb_x has its own equal resistor, so the ratios hold. XMN0's noise reaches both DAC
 * units and adds coherently, so it is the largest term, but a larger resistor does not fit: XMNC2
 * keeps only 88 mV across itself at ss, 1.08 V, 0 C.
+* drawn as two halves of ten segments in series, interleaved with XRN1's and XRN2's
 XRN0 ns0 vss vss rppd w=0.5u l=48u b=19
 
 * Sink for the P unit's reference
@@ -54,6 +55,7 @@ XMNC2b mnc2_m iref nn_x vss sg13_lv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=3
 
 * PMOS mirror, stacked diodes
 * 40 segments of 48 by 0.5 um, about 3840 squares: 990 kOhm, gm R about 4
+* drawn as two halves of twenty segments in series, ABBA with XRP1's
 XRP0 vdd pb_s0 vss rppd w=0.5u l=48u b=39
 * 180/10, W/L 18 in deep weak inversion: 1800 um2 for flicker, and 20 mV less VSG than 90/10
 XMP0 pb_x pb_x pb_s0 vdd sg13_lv_pmos w=180u l=10u ng=20 as=61.2p ad=61.2p ps=373.6u pd=373.6u
@@ -84,14 +86,5 @@ XMV1 vm1 vm1 vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMV2 vocm vocm vm1 vm1 sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMV3 vm3 vm3 vocm vocm sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMV4 vss vss vm3 vm3 sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Wire-load estimates
-Cw_iref iref vss 20f
-Cw_nb_x nb_x vss 50f
-Cw_pb_x pb_x vss 30f
-Cw_pb_d pb_d vss 20f
-Cw_iref_p iref_p vss 20f
-Cw_iref_n iref_n vss 20f
-Cw_vocm vocm vss 10f
 
 .ends bias

@@ -629,6 +629,11 @@ def guard_ring(row, low, high):
                 channel.guard_reach[guard].append(x1 + RING / 2)
 
 
+def _gate_on_well(item):
+    """A unit in its own well whose gate is its second strip takes the gate there, not to the gate channel."""
+    return bool(item.own_well) and item.gate == item.strips[1]
+
+
 class Row:
     """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
 
@@ -666,7 +671,7 @@ class Row:
             for net in item.strips:
                 if net is not None and net not in sd_nets:
                     sd_nets.append(net)
-            if not item.own_well and item.gate not in gate_nets:
+            if not _gate_on_well(item) and item.gate not in gate_nets:
                 gate_nets.append(item.gate)
         self.sd = Channel(self.canvas, self.y - 1.0, sd_nets, step=-1, guards=self.guards)
         self.gate = Channel(self.canvas, self.top + 1.2, gate_nets, guards=self.guards)
@@ -676,10 +681,13 @@ class Row:
                 if net is not None:
                     self.sd.drop(net, strip.center().x, strip.bottom)
             pad = gate_strap(self.canvas, device, "top")
-            if item.own_well:
+            if _gate_on_well(item):
                 # gate to the middle strip, which is also the well's node
                 middle = device.strips[1]
                 stub(self.canvas, "Metal1", middle.center().x, middle.top, pad.bottom + 0.05, 0.16)
+                # a single finger's second strip lies beyond the pad, so widen the pad out to it
+                if middle.right > pad.right:
+                    self.canvas.rect("Metal1", pad.left, pad.bottom, middle.right, pad.top)
             else:
                 self.gate.drop(item.gate, pad.center().x, pad.top)
         for x, net in self.taps:
