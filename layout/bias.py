@@ -62,7 +62,8 @@ def short_stacks():
     return segment_row(SHORTS, "ABCCBA", 1, 19, 2, 4)[:-1] + segment_row(SHORTS, "ABCCBA", 3, 19, 2, 4)[1:]
 
 
-# NMOS cascodes: each pair of 16/10 halves as one chain run twice, so the halves share the middle strip
+# NMOS cascodes: each pair of 16/10 halves as one chain run twice, so the halves share the middle strip.
+# The PMOS cascodes and vocm diodes follow in the same row, under the PMOS pair.
 def cascodes():
     pairs = {"A": ("XMNC0", "iref", "mnc0_m", "nb_x"),
              "B": ("XMNC1", "iref_p", "mnc1_m", "np_x"),
@@ -73,7 +74,7 @@ def cascodes():
              unit("XMNC4", 4, 5, 1, "ib_cm", "nc_x", "iref"),
              unit("XMNC5", 4, 5, 1, "ib_cmp", "nk_x", "iref")]
     return ([dummy("XDC0", 8, 10, 1, "vss")] + lines[:1] + chains + lines[1:]
-            + [dummy("XDC1", 8, 10, 1, "vss")])
+            + [dummy("XDC1", 8, 10, 1, "vss")] + wells())
 
 
 # PMOS pair: XMP0 (A) and XMP1 (B) in 18/10 units of two fingers, ABBA in both rows, the upper one mirrored
@@ -94,6 +95,7 @@ def pmos_pair():
 
 def in_well(item, well):
     item.own_well = well
+    item.kind = "pmos"
     return item
 
 
@@ -173,7 +175,6 @@ LEVELS = [
     ("drain_stacks", "nmos", drain_stacks),
     ("cascodes", "nmos", cascodes),
     ("pmos_pair", "pmos", pmos_pair),
-    ("wells", "pmos", wells),
 ]
 
 

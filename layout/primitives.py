@@ -524,8 +524,9 @@ RING_MARGIN = 1.5
 class Unit:
     """One PCell: its strips' nets from left to right and its gate net."""
 
-    def __init__(self, name, w, l, ng, strips, gate, own_well=None):
+    def __init__(self, name, w, l, ng, strips, gate, own_well=None, kind=None):
         self.name = name
+        self.kind = kind
         self.w = w
         self.l = l
         self.ng = ng
@@ -651,14 +652,20 @@ class Row:
 
     def place(self):
         x = self.x
+        previous = None
         for item in self.units:
             if item.own_well:
+                # a well after a plain device keeps the same gap as one after another well
+                if previous is not None and not previous.own_well:
+                    x += WELL_GAP - SPACING
+
                 # well tie first, its well merged with the device's
                 tap_strip(self.canvas, x, self.y, x + 0.5, self.y + item.w / item.ng, "n")
                 self.taps.append((x + 0.25, item.own_well))
                 x += 1.0
-            device = mos(self.canvas, self.kind, x, self.y, item.w, item.l, item.ng)
+            device = mos(self.canvas, item.kind or self.kind, x, self.y, item.w, item.l, item.ng)
             self.devices.append((item, device))
+            previous = item
             x = device.active.right + (WELL_GAP if item.own_well else SPACING)
         self.left = min(d.active.left for _, d in self.devices) - (1.0 if self.taps else 0.0)
         self.right = max(d.active.right for _, d in self.devices)
