@@ -50,11 +50,11 @@ def segment_row(stacks, pattern, first, width, ng, segments):
 # Long stacks: 38/10 segments in four fingers, two segments of each stack in every row. The order turns by one
 # place from row to row, so every stack takes the outer, middle and inner places.
 def source_stacks():
-    return segment_row(STACKS, "CABBAC", 7, 38, 4, 8), segment_row(STACKS, "BCAACB", 5, 38, 4, 8)
+    return segment_row(STACKS, "ABCCBA", 7, 38, 4, 8), segment_row(STACKS, "BCAACB", 5, 38, 4, 8)
 
 
 def drain_stacks():
-    return segment_row(STACKS, "BCAACB", 3, 38, 4, 8), segment_row(STACKS, "ABCCBA", 1, 38, 4, 8)
+    return segment_row(STACKS, "CABBAC", 3, 38, 4, 8), segment_row(STACKS, "ABCCBA", 1, 38, 4, 8)
 
 
 # Half stacks: 19/10 segments in two fingers, segment by segment ABC CBA twice

@@ -53,10 +53,17 @@ Cells
        Metal4 risers
      - 19373
      - 1219.1
+   * - bias
+     - 53 MOS drawn as 68 PCells, 16 dummy fingers and 13 rppd pieces
+     - six levels centred on a spine of Metal3 columns (resistors, half stacks, two double rows of long stacks,
+       cascodes with the PMOS cascodes and vocm diodes, PMOS pair), each in its own guard ring
+     - 80334
+     - 4130.4
 
-The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the
-cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from
-``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413; the couplings and node wirings quoted
+The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png``, ``idac.png`` and
+``bias.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and
+CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413, except the bias
+block's, which come from the same command on the drawing of commit 8763bc6. The couplings and node wirings quoted
 below are from ``signoff extract`` on the same drawings.
 
 Matching in the OTA
@@ -128,6 +135,35 @@ supply risers at their lower ends, where vdd and vss are labelled, so its switch
 the risers that feed the mirrors. It has no supply pins of its own, because a second ground would be joined to
 vss through the substrate anyway.
 
+Matching in the bias block
+--------------------------
+
+The bias block is drawn like the OTA, as levels stacked over each other and centred on a spine of Metal3
+columns. The three long stacks that feed the DAC's references, XMN0 (the reference diode, A), XMN1 (the P unit's
+reference, B) and XMN2 (the local PMOS mirror, C), are 24 segments of 38/10 in four fingers. Each row holds two
+segments of every stack in the order ABCCBA, so the three stacks share their centroid in every row, and the
+order turns by one place from row to row (ABCCBA, BCAACB, CABBAC, ABCCBA from the source end), so each stack
+takes the outer, middle and inner places. The four rows form two double rows that share their source and drain
+channels, and a single 9.5/10 finger tied to vss stands at each row end. The half stacks XMN3 to XMN5 stand
+segment by segment in one row, ABCCBAABCCBA, with the same dummies.
+
+The PMOS pair XMP0 and XMP1 is drawn as 20 units of 18/10 in two fingers, ABBAABBAAB under BAABBAABBA, with a
+9/10 dummy tied to vdd at each row end. The NMOS cascodes (each 16/10 pair as one chain that runs twice, so both
+halves share their middle strip) stand over the long stacks, and the PMOS cascodes XMPC0 and XMPC1 stand in the
+same row right under the pair, each in its own well with its bulk on its source. The four vocm diodes follow them
+in wells of their own, side by side in the order of the divider.
+
+Every rppd lies in one row in the same orientation, with both heads down. XRN0 to XRN2 are each drawn as two
+halves of ten segments in series and stand ABCCBA in the middle of the row, XRP0 and XRP1 as two halves of
+twenty segments at the row's two ends (ABBA), and XRN3 to XRN5 whole between them. A half of ten segments is
+0.05 % lower than the whole resistor of twenty in the kit's model (494.43 against 494.66 kOhm at res_typ), and the
+same holds for XRP0 and XRP1 (989.31 against 989.54 kOhm), so the extracted resistors keep the netlist's square
+counts and every matched set stays equal.
+
+In the extracted cell nb_x carries 1618 fF of wiring, 1476 fF of it to vss, against about 60 pF of gate
+capacitance on the stacks. iref has 174 fF, pb_x 591 fF (482 fF to vdd), pb_d 62.7 fF, iref_p 22.1 fF, iref_n
+32.3 fF and vocm 17.9 fF.
+
 Ports
 -----
 
@@ -142,6 +178,8 @@ Ports
      - vdd, vss on Metal1; inp, inn, outp, outn, vcms, rst on Metal2
    * - idac
      - vdd, vss on Metal4; outp, outn, shunt, pos, neg, iref_p, iref_n on Metal2
+   * - bias
+     - vdd, vss, iref, ib_int, ib_cm, ib_cmp, iref_p, iref_n, vocm on Metal3
 
 DAC results
 -----------
