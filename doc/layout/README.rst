@@ -58,12 +58,12 @@ Cells
      - six levels centred on a spine of Metal3 columns (resistors, half stacks, two double rows of long stacks,
        cascodes with the PMOS cascodes and vocm diodes, PMOS pair), each in its own guard ring
      - 80334
-     - 4130.4
+     - 4131.6
 
 The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png``, ``idac.png`` and
 ``bias.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and
 CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413, except the bias
-block's, which come from the same command on the drawing of commit 8763bc6. The couplings and node wirings quoted
+block's, which come from the same command on the drawing of commit 3c6d431. The couplings and node wirings quoted
 below are from ``signoff extract`` on the same drawings.
 
 Matching in the OTA

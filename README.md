@@ -37,6 +37,7 @@ real-number model with its parameters from the model bench's own block runs at t
 | worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | 0.44 (0 C), 0.38 (70 C) | | met |
 | extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | 0.94 (0 C), 0.93 (70 C) | | met |
 | DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.28 | 0.12 | 0.18 | met |
+| DAC reference currents of the drawn bias block against iref, worse of the two (core: bias_reference_error, the project's own row; `signoff run` on the core at commit 3c6d431) | within 1 % | 0.270 | 0.108 | 0.245 | met |
 | input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.170 | 1.188 | 1.149 | met |
 | the same noise against the project's own goal (input_noise_low) | at most 1.2 pA/rtHz | 1.170 | 1.188 | 1.149 | met |
 | output common-mode loop phase margin (ota_cmfb_phase_margin, both configurations) | at least 55 deg | 87.48 | 88.19 | 86.31 | met |
@@ -88,9 +89,10 @@ In the CI run at commit e62e413 both configurations end SIGNOFF PASS, with the t
 ## Layout of the core
 
 The core is drawn by one KLayout script (`make layout`) from the kit's PCells, and signoff checks it with the
-kit's DRC deck, LVS and a capacitance extraction in `signoff/camdelta_core.toml`. Its two locked rows and the
-boost-loop row are held on the extracted cells there, and its planted fault (a strap that joins the DAC's N unit
-stack to the reference stack's track) is caught by LVS.
+kit's DRC deck, LVS and a capacitance extraction in `signoff/camdelta_core.toml`. Its two locked rows, the
+boost-loop row and the bias block's reference row (bias_reference_error) are held on the extracted cells there,
+and its planted fault (a strap that joins the DAC's N unit stack to the reference stack's track) is caught by LVS.
+The bias block's area is from `signoff run signoff/camdelta_core.toml` on the drawing of commit 3c6d431.
 
 | cell | devices and matching | area (um2) | picture |
 |---|---|---|---|
@@ -98,6 +100,7 @@ stack to the reference stack's track) is caught by LVS.
 | integrator_cint | eight 6.25 pF cap_cmim units in two rows, BAAB under ABBA, with their buses under and over the rows | 37033 | [png](doc/layout/integrator_cint.png) |
 | integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
 | idac | N reference and unit stacks interleaved ABBAABBA in each row with dummies at the ends, P reference and unit split into single fingers in two rows of common-centroid order with dummies, each rppd in two halves stacked R0 R1 R1 R0 beside the pair, PMOS cascodes side by side in wells of their own, guard rings | 19373 | [png](doc/layout/idac.png) |
+| bias | three long stacks segment by segment in four rows of ABCCBA order turned by one place a row, half stacks ABCCBAABCCBA, dummies at every row end, PMOS pair in 2 x 18/10 units ABBA under BAAB, PMOS cascodes and vocm diodes in wells of their own, matched rppd in interleaved halves in one row, guard rings | 80334 | [png](doc/layout/bias.png) |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
 um2 for the four cells together (125,738 before the second layout pass). `doc/layout/README.rst` describes the
