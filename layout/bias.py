@@ -1,7 +1,7 @@
 # Bias distribution
 
-from layout.primitives import (RING, RING_MARGIN, Canvas, Channel, DoubleRow, Row, chain, dummy, guard_ring,
-                               outline, resistor, row_width, stub, unit)
+from layout.primitives import (RING, Canvas, Channel, DoubleRow, Row, chain, dummy, guard_ring, outline, resistor,
+                               row_width, stub, unit)
 
 ROW_GAP = 3.0
 SPINE_PITCH = 0.8
@@ -21,7 +21,7 @@ SHORTS = {"A": ("XMN3", "ni_x", "ns3", "mn3"), "B": ("XMN4", "nc_x", "ns4", "mn4
 
 
 def node(stacks, label, index, segments):
-    name, drain, source, prefix = stacks[label]
+    _, drain, source, prefix = stacks[label]
     if index == 0:
         return drain
     if index == segments:
