@@ -17,6 +17,7 @@ CELLS = [
     "idac",
     "integrator_ota",
     "cmloop_core",
+    "bias",
 ]
 
 

@@ -525,8 +525,9 @@ RING_MARGIN = 1.5
 class Unit:
     """One PCell: its strips' nets from left to right and its gate net."""
 
-    def __init__(self, name, w, l, ng, strips, gate, own_well=None, well=None):
+    def __init__(self, name, w, l, ng, strips, gate, own_well=None, well=None, kind=None):
         self.name = name
+        self.kind = kind
         self.w = w
         self.l = l
         self.ng = ng
@@ -631,6 +632,11 @@ def guard_ring(row, low, high):
                 channel.guard_reach[guard].append(x1 + RING / 2)
 
 
+def _gate_on_well(item):
+    """A unit in its own well whose gate is its second strip takes the gate there, not to the gate channel."""
+    return bool(item.own_well) and item.gate == item.strips[1]
+
+
 class Row:
     """A row of devices with its source and drain channel below and its gate channel above, in a guard ring."""
 
@@ -657,7 +663,7 @@ class Row:
                 if item.well:
                     wells.append([x, None])
                 x += 1.0
-            device = mos(self.canvas, self.kind, x, self.y, item.w, item.l, item.ng)
+            device = mos(self.canvas, item.kind or self.kind, x, self.y, item.w, item.l, item.ng)
             self.devices.append((item, device))
             if item.well:
                 wells[-1][1] = device.active.right
@@ -678,7 +684,7 @@ class Row:
             for net in item.strips:
                 if net is not None and net not in sd_nets:
                     sd_nets.append(net)
-            if not item.own_well and item.gate not in gate_nets:
+            if not _gate_on_well(item) and item.gate not in gate_nets:
                 gate_nets.append(item.gate)
         self.sd = Channel(self.canvas, self.y - 1.0, sd_nets, step=-1, guards=self.guards)
         self.gate = Channel(self.canvas, self.top + 1.2, gate_nets, guards=self.guards)
@@ -690,10 +696,13 @@ class Row:
                 else:
                     inner_strip(self.canvas, strip, -1)
             pad = gate_strap(self.canvas, device, "top")
-            if item.own_well:
+            if _gate_on_well(item):
                 # gate to the middle strip, which is also the well's node
                 middle = device.strips[1]
                 stub(self.canvas, "Metal1", middle.center().x, middle.top, pad.bottom + 0.05, 0.16)
+                # a single finger's second strip lies beyond the pad, so widen the pad out to it
+                if middle.right > pad.right:
+                    self.canvas.rect("Metal1", pad.left, pad.bottom, middle.right, pad.top)
             else:
                 self.gate.drop(item.gate, pad.center().x, pad.top)
         for x, net in self.taps:
@@ -727,8 +736,8 @@ def row_width(layout, kind, units):
 
 
 def _gap(item, following):
-    """Space after a unit: a well's width of it where the unit or the next one is in a well of another net."""
-    if item.own_well:
+    """Space after a unit: a well's width of it where the unit or the next one has its own well or another net's."""
+    if item.own_well or (following is not None and following.own_well):
         return WELL_GAP
     if following is not None and (item.well or following.well) and item.well != following.well:
         return WELL_GAP
