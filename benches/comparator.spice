@@ -75,6 +75,13 @@ alterparam vos = $&vos
 reset
 tran 20n 7u
 let half = supply/2
+
+* A failed meas keeps the value set here, which fails both rows: a missing level counts as a wrong decision,
+* and a missing edge as a delay of a second.
+let t_up1 = 1
+let t_dn1 = 1
+let t_up50 = 1
+let t_dn50 = 1
 meas tran t_up1 when v(q)=half rise=1
 meas tran t_dn1 when v(q)=half fall=1
 meas tran t_up50 when v(q)=half rise=2
@@ -93,5 +100,27 @@ let slowest = max(slow1, slow50)
 echo "decision_ns_1mv = $&slow1"
 echo "decision_ns_50mv = $&slow50"
 echo "decision_ns = $&slowest"
+
+* q held before each next strobe: low after -50 mV (1.5 us), high after +1 mV (2.5 us), low after -1 mV
+* (3.5 us), high after +50 mV (4.5 us) and low after -50 mV (5.5 us); a level within 20 % of either rail
+* is right, anything else wrong
+let q_15 = half
+let q_25 = half
+let q_35 = half
+let q_45 = half
+let q_55 = half
+meas tran q_15 find v(q) at=2.4u
+meas tran q_25 find v(q) at=3.4u
+meas tran q_35 find v(q) at=4.4u
+meas tran q_45 find v(q) at=5.4u
+meas tran q_55 find v(q) at=6.4u
+let high = 0.8*supply
+let low = 0.2*supply
+let wrong_50mv = (q_15 gt low) + (q_45 lt high) + (q_55 gt low)
+let wrong_1mv = (q_25 lt high) + (q_35 gt low)
+let wrong = wrong_1mv + wrong_50mv
+echo "wrong_decisions_1mv = $&wrong_1mv"
+echo "wrong_decisions_50mv = $&wrong_50mv"
+echo "wrong_decisions = $&wrong"
 .endc
 .end

@@ -84,28 +84,4 @@ XMRN3 rn2 rstb vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2
 XMON q qbi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOP q qbi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire-load estimates
-Cw_ib ib vss 20f
-Cw_ap ap vss 3f
-Cw_an an vss 3f
-Cw_xm xm vss 2f
-Cw_xp xp vss 2f
-Cw_qi qi vss 2f
-Cw_qbi qbi vss 2f
-* Give the inner nodes their wiring too. With device capacitance alone the tail and drain nodes made the
-* latch so stiff that channel runs stopped with "timestep too small" at the strobe edge.
-Cw_tail tail vss 1f
-Cw_bn bn vss 1f
-Cw_st st vss 1f
-Cw_st2 st2 vss 1f
-Cw_d1 d1 vss 1f
-Cw_d2 d2 vss 1f
-Cw_rstb rstb vss 1f
-Cw_xmb xmb vss 1f
-Cw_xpb xpb vss 1f
-Cw_sb sb vss 1f
-Cw_rb rb vss 1f
-Cw_sn1 sn1 vss 1f
-Cw_rn1 rn1 vss 1f
-Cw_rn2 rn2 vss 1f
 .ends comparator

@@ -16,6 +16,7 @@ CELLS = [
     "integrator_reset",
     "idac",
     "integrator_ota",
+    "comparator",
 ]
 
 
