@@ -158,7 +158,8 @@ def depth(nets, guards=None):
 
 def extent(devices):
     boxes = [device.active for _, device in devices]
-    return min(b.left for b in boxes), min(b.bottom for b in boxes), max(b.right for b in boxes), max(b.top for b in boxes)
+    return (min(box.left for box in boxes), min(box.bottom for box in boxes), max(box.right for box in boxes),
+            max(box.top for box in boxes))
 
 
 class Block:

@@ -53,9 +53,16 @@ Cells
        Metal4 risers
      - 19373
      - 1219.1
+   * - comparator
+     - 46 MOS and ten dummy fingers
+     - four levels in tie rings, centred on the comparator's axis (preamplifier pair, preamplifier loads, latch
+       NMOS, latch PMOS and precharge), the set-reset latch in an nmos and a pmos row on top, supplies on Metal3
+       risers at the left
+     - 5775
+     - 193.6
 
-The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png`` and ``idac.png`` show the
-cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from
+The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png``, ``idac.png`` and
+``comparator.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from
 ``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413; the couplings and node wirings quoted
 below are from ``signoff extract`` on the same drawings.
 
@@ -128,6 +135,75 @@ supply risers at their lower ends, where vdd and vss are labelled, so its switch
 the risers that feed the mirrors. It has no supply pins of its own, because a second ground would be joined to
 vss through the substrate anyway.
 
+Matching in the comparator
+--------------------------
+
+The comparator is drawn mirror-symmetric about one vertical axis. The left half carries inp, an, d2 and xp, and
+the right half inn, ap, d1 and xm, so the preamplifier's outputs reach the latch's input pair without crossing.
+Each pair of mirrored nets shares one track, the left net's part left of the axis and the right net's part
+right of it, and Metal3 columns at mirrored places join a net's tracks in the different levels. Every rail track
+runs the full width of its ring and is tied to the ring at both ends, so it crosses the columns of both halves
+alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level, from the bottom
+     - order
+     - dummies
+   * - preamplifier pair (gates down to inp and inn)
+     - XMNT, D, XMIP, XMIN, D, XMNB1
+     - one 16/2 finger tied to vss beside each side of the pair
+   * - preamplifier loads
+     - XMPB0, D, XMLSN, XMLDN, XMLDP, XMLSP, D, XMPB1
+     - one 1/4 finger tied to vdd at each end of the loads
+   * - latch input pair (gates down to an and ap)
+     - D, XM2, XM1, D
+     - one 4/1 finger tied to vss at each end
+   * - cross-coupled NMOS and tail (gates up to the clock)
+     - XMBN3, D, XM4, XMT2, XMT1, XMT2, XM3, D, XMBN1
+     - one 1/0.3 finger tied to vss beside each side
+   * - cross-coupled PMOS and precharge (gates down to the clock)
+     - XMBP3, D, XMR4, XMR6, XMR2, XM6, XM5, XMR1, XMR5, XMR3, D, XMBP1
+     - one 0.5/0.13 finger tied to vdd beside each side
+
+The latch's input pair drops onto the shared drain channel on Metal3 and the upper row on Metal1, so the two
+rows' lines cannot meet there. The clocked tail XMT1 is drawn as two 1/0.13 fingers on a common st strip on the
+axis, and its reset switch XMT2 as two 1/0.13 halves beside them, so st and the clock reach both halves alike.
+The first inverters of the output buffers (XMBN1, XMBP1, XMBN3, XMBP3) stand at the ends of the latch rows, so
+xm and xp carry the same gates and the same wiring, and only xmb and xpb go up to the set-reset latch. The
+schematic's sizes are kept, and LVS merges the split devices.
+
+The clock and the reset stay on the far side of the latch from the inputs. Their tracks run only in the two gate
+channels between the latch's NMOS and PMOS rows, where clk lies between two rail tracks, and the clock's one
+column stands on the axis between those two channels. The reset's columns stand on each side of it. Each latch
+node's gate track there also lies between two rail tracks, and the NMOS channel takes xm nearest its row where
+the PMOS channel takes xp, so neither node sees more of the other's wiring.
+
+In the extracted cell (``signoff extract``) the wiring of the nodes that matter is as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - wiring (fF)
+   * - inp, inn
+     - 4.63, 4.63
+   * - an, ap
+     - 6.63, 6.60
+   * - xm, xp
+     - 12.03, 12.02
+   * - d1, d2
+     - 5.63, 5.63
+   * - st, st2, tail
+     - 2.17, 2.61, 5.59
+   * - clk
+     - 9.35
+
+Every inner node of the cell carries at least 1.45 fF (rn2). The clock couples 0.22 fF to xm and 0.16 fF to xp,
+and 0.09 fF to each of d1 and d2. With no mismatch the comparator testbench reads an offset of 0.25 mV at the
+typical corner on the extracted cell, one step of its input ramp, and 0 mV on the schematic.
+
 Ports
 -----
 
@@ -142,6 +218,8 @@ Ports
      - vdd, vss on Metal1; inp, inn, outp, outn, vcms, rst on Metal2
    * - idac
      - vdd, vss on Metal4; outp, outn, shunt, pos, neg, iref_p, iref_n on Metal2
+   * - comparator
+     - vdd, vss, clk on Metal3; inp, inn, ib, rst, q on Metal2
 
 DAC results
 -----------

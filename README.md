@@ -98,6 +98,7 @@ stack to the reference stack's track) is caught by LVS.
 | integrator_cint | eight 6.25 pF cap_cmim units in two rows, BAAB under ABBA, with their buses under and over the rows | 37033 | [png](doc/layout/integrator_cint.png) |
 | integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
 | idac | N reference and unit stacks interleaved ABBAABBA in each row with dummies at the ends, P reference and unit split into single fingers in two rows of common-centroid order with dummies, each rppd in two halves stacked R0 R1 R1 R0 beside the pair, PMOS cascodes side by side in wells of their own, guard rings | 19373 | [png](doc/layout/idac.png) |
+| comparator | mirror-symmetric about one axis in four ringed levels (preamplifier pair with dummies, its loads, latch NMOS, latch PMOS and precharge) and the set-reset latch on top, mirrored nets sharing tracks, the clock only in the channels between the latch's NMOS and PMOS rows, between rail tracks | 5775 | [png](doc/layout/comparator.png) |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
 um2 for the four cells together (125,738 before the second layout pass). `doc/layout/README.rst` describes the
