@@ -62,9 +62,10 @@ Cells
      - 193.6
 
 The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png``, ``idac.png`` and
-``comparator.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from
-``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413; the couplings and node wirings quoted
-below are from ``signoff extract`` on the same drawings.
+``comparator.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and
+CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413, and the
+comparator's from the same command at commit 594875f; the couplings and node wirings quoted below are from
+``signoff extract`` on the same drawings.
 
 Matching in the OTA
 -------------------

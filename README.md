@@ -101,7 +101,8 @@ stack to the reference stack's track) is caught by LVS.
 | comparator | mirror-symmetric about one axis in four ringed levels (preamplifier pair with dummies, its loads, latch NMOS, latch PMOS and precharge) and the set-reset latch on top, mirrored nets sharing tracks, the clock only in the channels between the latch's NMOS and PMOS rows, between rail tracks | 5775 | [png](doc/layout/comparator.png) |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
-um2 for the four cells together (125,738 before the second layout pass). `doc/layout/README.rst` describes the
+um2 for the four cells together (125,738 before the second layout pass), and the comparator's from the same
+command at commit 594875f. `doc/layout/README.rst` describes the
 drawing, with the extracted wiring of the nodes that matter: the CMFB sense node couples 1.45 and 1.44 fF to the
 two outputs (18.9 and 2.9 fF before), foldn and foldp carry 52.8 and 59.8 fF (157 and 167 fF before), and the
 DAC's switched node psw 21.6 fF (84 fF before).
