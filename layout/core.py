@@ -18,6 +18,7 @@ CELLS = [
     "integrator_ota",
     "cmloop_core",
     "bias",
+    "comparator",
 ]
 
 

@@ -101,9 +101,11 @@ The bias block's area is from `signoff run signoff/camdelta_core.toml` on the dr
 | integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
 | idac | N reference and unit stacks interleaved ABBAABBA in each row with dummies at the ends, P reference and unit split into single fingers in two rows of common-centroid order with dummies, each rppd in two halves stacked R0 R1 R1 R0 beside the pair, PMOS cascodes side by side in wells of their own, guard rings | 19373 | [png](doc/layout/idac.png) |
 | bias | three long stacks segment by segment in four rows of ABCCBA order turned by one place a row, half stacks ABCCBAABCCBA, dummies at every row end, PMOS pair in 2 x 18/10 units ABBA under BAAB, PMOS cascodes and vocm diodes in wells of their own, matched rppd in interleaved halves in one row, guard rings | 80334 | [png](doc/layout/bias.png) |
+| comparator | mirror-symmetric about one axis in four ringed levels (preamplifier pair with dummies, its loads, latch NMOS, latch PMOS and precharge) and the set-reset latch on top, mirrored nets sharing tracks, the clock only in the channels between the latch's NMOS and PMOS rows, between rail tracks | 5775 | [png](doc/layout/comparator.png) |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
-um2 for the four cells together (125,738 before the second layout pass). `doc/layout/README.rst` describes the
+um2 for the four cells together (125,738 before the second layout pass), and the comparator's from the same
+command at commit 594875f. `doc/layout/README.rst` describes the
 drawing, with the extracted wiring of the nodes that matter: the CMFB sense node couples 1.45 and 1.44 fF to the
 two outputs (18.9 and 2.9 fF before), foldn and foldp carry 52.8 and 59.8 fF (157 and 167 fF before), and the
 DAC's switched node psw 21.6 fF (84 fF before).
