@@ -9,7 +9,7 @@ TRANSFER_RUNS := build/signoff/camdelta.sim.transfer/spec/transfer
 # The post logs under a run folder, sorted, with /dev/null so that grep never waits on standard input
 post_logs = $$(find $(1) -name post.log | sort) /dev/null
 
-.PHONY: all python logic flow conversion check test lint signoff ideal-loop acquisition transfer-schematic crossed comparator-offset input-offset layout layout-png model-sweep step plots clean
+.PHONY: all python logic flow conversion check test lint signoff ideal-loop acquisition transfer-schematic crossed comparator-offset input-offset layout netlists layout-png model-sweep step plots clean
 
 all: conversion
 
@@ -38,11 +38,11 @@ $(FLOW_RESULT): $(LOGIC_SOURCES) flow/run.sh flow/config.mk flow/constraint.sdc 
 	flow/run.sh
 
 # Convert +55 nA and -30 nA once at the typical corner
-conversion: python logic layout flow
+conversion: python logic netlists flow
 	signoff sim $(CONFIG) transfer --corner tt
 	@grep -h -e "^codes:" -e "^error_pct" -e "^iin_na" $(call post_logs,$(TRANSFER_RUNS))
 
-check: python logic flow layout lint test signoff
+check: python logic flow netlists lint test signoff
 
 lint:
 	verilator --lint-only -Wall --top-module camdelta_logic $(LOGIC_SOURCES)
@@ -51,7 +51,7 @@ test: python
 	python3 -m pytest -q tests
 
 # Sign off the core first, then the channel, and fail if either fails
-signoff: python logic flow layout
+signoff: python logic flow netlists
 	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); channel=$$?; test $$core -eq 0 -a $$channel -eq 0
 
 ideal-loop: python
@@ -62,7 +62,7 @@ ideal-loop: python
 # status is ignored here and each run must still print its late window.
 ACQUISITION_LOGS = $(call post_logs,build/acquisition)
 
-acquisition: python logic layout
+acquisition: python logic netlists
 	python3 -m model.ideal_loop --acquisition
 	-signoff sim $(CONFIG) transfer --corner ss --at iin=100n,-100n --at cycles=80 --out build/acquisition
 	@grep -h -e "^codes:" -e "error_pct" -e "^iin_na" -e "late_" $(ACQUISITION_LOGS)
@@ -74,14 +74,14 @@ transfer-schematic: python logic layout
 	@grep -h -e "^iin_na" -e "^error_pct" $(call post_logs,build/transfer_schematic)
 
 # Block benches at the crossed corners, judged against the rows of those benches
-crossed: python logic layout
+crossed: python logic netlists
 	python3 benches/targets.py crossed
 
 # Spreads over 40 fixed-seed mismatch samples
-comparator-offset: python layout
+comparator-offset: python netlists
 	python3 benches/targets.py comparator_offset
 
-input-offset: python layout
+input-offset: python netlists
 	python3 benches/targets.py input_offset
 
 # Model sweeps into build/model-sweep, with typical parameters unless PARAMETERS names a JSON file of them
@@ -94,7 +94,7 @@ plots: python
 
 # Step settling and overload recovery: the model's cases into build/step/model, then three of them on
 # transistors at tt, and a table of both
-step: python logic layout
+step: python logic netlists
 	python3 -m model.step $(if $(PARAMETERS),--parameters $(PARAMETERS))
 	python3 benches/targets.py step
 
@@ -107,6 +107,13 @@ LAYOUT_TMP := $(abspath build/layout/tmp)
 layout:
 	mkdir -p $(LAYOUT_TMP)
 	TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/core.py
+
+# Extract each drawn cell and merge its parallel fingers into the netlist that the benches simulate
+CELLS := integrator_ota integrator_cint integrator_reset idac cmloop_core bias comparator
+
+netlists: python layout
+	signoff extract $(CORE_CONFIG) $(CELLS)
+	for cell in $(CELLS); do python3 layout/netlist.py build/extracted/$$cell.spice build/simulated/$$cell.spice || exit 1; done
 
 # Write a picture of each drawn cell into doc/layout
 layout-png: layout

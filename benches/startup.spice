@@ -21,9 +21,9 @@ Vrst rst_n 0 pwl(0 0 150u 0 150.5u {vdd})
 * start with the inputs and electrodes discharged
 .ic v(in_p)=0 v(in_n)=0 v(ep)=0 v(en)=0
 
-* The channel runs' looser tolerances, with 2 us steps at most. Reltol stays at 3e-4, because at 1e-3 the run at ss
-* stopped with "timestep too small" during the supply ramp.
-.option method=gear reltol=3e-4 abstol=1e-11 chgtol=1e-13
+* The transfer runs' tolerances, with 2 us steps at most. At reltol 1e-3 the run at ss stopped with "timestep too
+* small" during the supply ramp.
+.option method=gear reltol=2e-4 abstol=1e-11 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -20,9 +20,9 @@ Vdd vdd 0 {vdd}
 .include benches/include/reset_start.spice
 
 * Looser tolerances than the block benches', which moved the integrator's output by 12 uV at most (one code is
-* 50 mV). Reltol stays at 3e-4, as in the model bench's channel run, because at 1e-3 some runs stopped with
+* 50 mV). Reltol is 2e-4 because at 1e-3, and at 3e-4 on the fully drawn modulator, some runs stopped with
 * "timestep too small" at the strobe edge.
-.option method=gear reltol=3e-4 abstol=1e-11 chgtol=1e-13
+.option method=gear reltol=2e-4 abstol=1e-11 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -259,11 +259,13 @@ design's measured point, and the drawn cells with their extracted wiring capacit
    * - D3
      - The comparator offset target stops in 2 of its 40 samples at ss with "timestep too small".
      - moderate
-     - Not fixed. Shorter steps, tighter tolerances, more iterations and extra capacitance on the bias input
-       each moved the stop to other samples. Wiring estimates on the comparator's inner nodes leave one stop at
-       each corner (sample 34 at ss, 22 at ff).
-     - ``make comparator-offset`` at commit af670d5: 39 of 40 samples at ss (sigma 1.57 mV, worst 4.0 mV) and
-       39 of 40 at ff (sigma 2.01 mV, worst 5.75 mV).
+     - The bench's strobe now comes through the kit's sg13g2_buf_1, as the channel's does, instead of an ideal
+       1 ns ramp. Every sample at ss completes. At ff one sample of 40 still stops on the bias input ib, which is
+       open.
+     - ``make comparator-offset`` at commit 31398c2 (schematic comparator): 40 of 40 at ss (sigma 1.03 mV, worst
+       -2.5 mV), 39 of 40 at ff (sample 10 stops). ``signoff sim`` of the comparator bench with 40 samples at
+       commit 594875f (drawn and extracted comparator): 40 of 40 at ss (sigma 1.06 mV, worst -2.0 mV), 39 of 40 at
+       ff (sigma 1.73 mV, worst 4.0 mV, sample 6 stops).
    * - D4
      - The datasheet printed a placeholder for the integrator's swing, and its characteristics table opened with
        comparisons between earlier runs.

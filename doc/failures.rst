@@ -507,3 +507,74 @@ about 20 mV, which brings XMNC2 back to 88 mV. The bias block's noise falls from
 the total to 1.170, 1.188 and 1.149 pA/rtHz at tt, ss and ff. At ff and 70 C the gate leakage on nb_x (about 0.76
 nA) now comes out of the reference, and the DAC's P unit runs 0.3 % lower than before (99.62 nA); the transfer and
 DAC charge rows still hold.
+
+Drawing the input common-mode loop
+----------------------------------
+
+LVS found the loop's output chains closed on themselves. The two rows of each cross quad were built by separate
+calls to ``arrange``, so each row took the first half of every chain. Both rows are now arranged in one call. The
+kit's DRC then flagged Metal1 under its minimum area on 17 unconnected inner strips of the 0.3 and 0.5 um chains,
+which ``inner_strip`` grows to the minimum, and the middle of the PMOS output array more than 20 um from a well
+tie (LU.a), which ties between the units of that array remove.
+
+On the extracted cell the loop's margin at ss fell from 65.3 to 60.4 degrees. The cause is n1's wiring, 79.5 fF
+against the 5 fF estimate, which puts a pole with the 17 MOhm zero resistor. With n1's extracted wiring taken out
+of the deck the margin is 65.1 degrees, and with mid's taken out 60.8. The row (at least 55) holds, so the
+drawing was kept. XMN5's long gate strap and n1's tracks across three rows are what to shorten next.
+
+Drawing the bias block
+----------------------
+
+The first extraction left the gates of the four vocm diodes open. The stub from a unit's well node to its gate
+pad started at the second strip, which on a single finger lies beyond the end of the pad. The pad is now widened
+out to that strip, and only there, so the other cells' drawings did not change. LVS also refused the schematic
+while its wire-load capacitors were still in it.
+
+Drawing the comparator
+----------------------
+
+In the first drawing xp carried about 1 fF more wiring than xm, because its gate tracks lay beside the clock's
+rail guards and its columns ran through the set-reset latch's rows. The extracted cell read an offset of -1.25 mV
+at tt against 0 mV on the schematic. Each latch node's gate track now lies between two rail tracks, in the
+opposite order in the two gate channels, and the first buffer inverters stand at the ends of the latch rows, which
+left +0.75 mV. A tail track beside an only, and clock and reset lines that reached one side more than the other,
+left 0.5 mV more. A vss track now separates an and ap from the tail, the clocked tail is split into two halves on
+the axis, and the reset has a column on each side of the clock. The offset is now 0.25 mV, one step of the bench's
+ramp. LVS and DRC also caught a short between the logic rows' link columns and the xmb and rstb columns, Via2
+spacing at the d1 and d2 columns, and a Metal2 notch at a supply riser, each fixed in the drawing.
+
+The comparator's inner nodes had 1 fF wiring estimates because the bare schematic made channel runs stop at the
+strobe edge. On the drawn cell the smallest inner node carries 1.45 fF (rn2), and the transfer and start-up runs
+at tt complete on it.
+
+Comparator offset target with an ideal strobe
+---------------------------------------------
+
+The comparator bench drove its strobe from an ideal 1 ns ramp, and one or two of its 40 mismatch samples at each
+corner stopped with "timestep too small" on ib at a strobe edge. Driven through the kit's sg13g2_buf_1, as in the
+channel, every sample at ss completes (``make comparator-offset`` at commit 31398c2). The edge's shape does not
+move the offset: four samples at ss with the same mismatch draws read the same offsets with either strobe. With
+the ideal ramp one of those four never flipped q on the falling ramp. At ff one sample still stops on ib (sample
+10 on the schematic, sample 6 on the drawn comparator), and that stop is open.
+
+CI's CPU time on the fully drawn modulator
+------------------------------------------
+
+With the bias block, the input common-mode loop and the comparator drawn, CI on a clean clone took 55.1 minutes
+and 240.1 CPU-minutes (``bash .ci/run`` at commit 5cb2f64, both configurations SIGNOFF PASS), against 127 before.
+Magic's extraction writes every finger of a device as a transistor of its own, and keeps the dummies, so the
+channel simulated 813 transistors where the schematics hold 315 (bias block 215 for 53, OTA 247 for 53, the loop
+core 184 for 104, DAC 102 for 52, comparator 58 for 46). A channel run spends most of its time evaluating the
+devices. ``make netlists`` now merges each device's parallel fingers (same model, gate, bulk and length, drain
+and source on the same two nets) into one transistor with the widths added and ng counting the fingers, with
+each junction's area and perimeter kept on its net, and drops dummies whose four terminals sit on one net. Every
+wiring capacitance stays. The kit's mismatch scales with the whole device's area, so one draw for the merged
+device has the spread of the fingers' draws together. signoff/camdelta.toml simulates these netlists, and the core
+configuration keeps Magic's own, so the core's rows still run on the netlist as extracted. A 33-cycle transfer run
+at tt fell from about 390 to about 200 CPU-seconds and a dac_charge run from 29 to 15.
+
+On the merged netlists the transfer run at tt and +55 nA stopped with "timestep too small" on node re at the
+strobe edge at 1.553 ms, at reltol 3e-4 and at abstol 1 pA. At reltol 2e-4 (226 CPU-seconds) and with a charge
+tolerance of 1e-16 it completed, with the same window mean (0.2083 % FS). The transfer and start-up decks and the
+model bench's first channel setting now use reltol 2e-4, and all six transfer runs and the three start-up runs
+complete with it.

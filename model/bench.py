@@ -25,11 +25,11 @@ SINE_AMPLITUDE = 50e-9
 SINE_CYCLES = 17
 SEED = 1
 # (name, .option line, largest step) of the channel run's attempts, each taken only when the one before stopped with
-# "timestep too small". The first is the transfer deck's tolerances with reltol 3e-4 in place of 1e-3, for 7 % more
-# time; the second the deck's with the kit's default abstol of 1 pA; the last the block benches' tight tolerances,
-# which need about 41 CPU-minutes at tt. doc/failures.rst records where each stopped and passed.
+# "timestep too small". The first is the transfer deck's own; the second the looser reltol of 1e-3 with the kit's
+# default abstol of 1 pA; the last the block benches' tight tolerances, which need about 41 CPU-minutes at tt on the
+# schematic. doc/failures.rst records where each stopped and passed.
 CHANNEL_SETTINGS = (
-    ("channel", ".option method=gear reltol=3e-4 abstol=1e-11 chgtol=1e-13", "1u"),
+    ("channel", ".option method=gear reltol=2e-4 abstol=1e-11 chgtol=1e-13", "1u"),
     ("channel_abstol", ".option method=gear reltol=1e-3 chgtol=1e-13", "1u"),
     ("channel_tight", ".option method=gear reltol=1e-4", "0.5u"),
 )

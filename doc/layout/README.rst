@@ -59,12 +59,13 @@ Cells
        cascodes with the PMOS cascodes and vocm diodes, PMOS pair), each in its own guard ring
      - 80334
      - 4131.6
-
-The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png``, ``idac.png`` and
-``bias.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and
-CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413, except the bias
-block's, which come from the same command on the drawing of commit 3c6d431. The couplings and node wirings quoted
-below are from ``signoff extract`` on the same drawings.
+   * - cmloop_core
+     - 104 MOS, most of them segments of abutted chains, dummy fingers and rows, and two MIM capacitors
+     - seven levels on a spine of Metal3 columns, the output sinks and sources each in a cross quad with dummy
+       rows along its edges, the DDA's four devices in one common-centroid row, the Miller plates over the
+       middle rows
+     - 39922
+     - 1476
    * - comparator
      - 46 MOS and ten dummy fingers
      - four levels in tie rings, centred on the comparator's axis (preamplifier pair, preamplifier loads, latch
@@ -73,11 +74,10 @@ below are from ``signoff extract`` on the same drawings.
      - 5775
      - 193.6
 
-The pictures ``integrator_ota.png``, ``integrator_cint.png``, ``integrator_reset.png``, ``idac.png`` and
-``comparator.png`` show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2 and
-CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit e62e413, and the
-comparator's from the same command at commit 594875f; the couplings and node wirings quoted below are from
-``signoff extract`` on the same drawings.
+The pictures in this folder show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2
+and CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit 5cb2f64, 198,674 um2
+for the seven cells together. The couplings and node wirings quoted below are from ``signoff extract`` on the
+same drawings.
 
 Matching in the OTA
 -------------------
@@ -176,6 +176,27 @@ counts and every matched set stays equal.
 In the extracted cell nb_x carries 1618 fF of wiring, 1476 fF of it to vss, against about 60 pF of gate
 capacitance on the stacks. iref has 174 fF, pb_x 591 fF (482 fF to vdd), pb_d 62.7 fF, iref_p 22.1 fF, iref_n
 32.3 fF and vocm 17.9 fF.
+
+Matching in the input common-mode loop
+--------------------------------------
+
+The loop's core is drawn as seven levels centred on a spine of Metal3 columns, from the bottom: the output
+sinks, the sink bias and output cascodes, the second stage, the zero resistor and cascode bias diodes, the input
+pairs, the PMOS bias, and the output sources. Each output device is a chain of abutted segments split into two
+halves, the sinks XMNO_P and XMNO_N (a, b) into halves of 7 x 7.2/10 and the sources XMPO_P and XMPO_N into
+halves of 4 x 16/8. Each pair of output devices stands in a cross quad, a b over b a, with a dummy finger at both
+ends of both rows and a row of narrow dummies along its top and bottom edges, so the two devices on inp and inn
+share their centroid in both directions. Well ties stand between the source units to keep every point of that
+array within latch-up distance of a tie.
+
+The DDA's four input devices are drawn as 4/2 halves in one row, A1 A2 | B1 B2 B2 B1 | A2 A1, where the outer
+wells carry tail_a and the middle one tail_b, so all four devices share one centroid, with a dummy at each end.
+The two 8 pF Miller plates (XCC1, XCC2, 72.5 x 72.5 um) lie over the second stage and the PMOS bias, one on each
+side of the spine, with mid on the top plates. amp and gate are separate pins, joined in ``ip/cmloop.spice``.
+
+In the extracted cell amp carries 170.8 fF of wiring and gate 250.0 fF (224 fF of it to vdd, on the output
+sources' gates), n1 79.5 fF, mid 47.7 fF, inp 53.0 fF, inn 46.1 fF and vcm 13.1 fF. inp and inn couple 0.21 fF.
+
 Matching in the comparator
 --------------------------
 
@@ -257,8 +278,13 @@ Ports
      - inp and inn on Metal4, outp and outn on TopMetal2
    * - integrator_reset
      - vdd, vss on Metal1; inp, inn, outp, outn, vcms, rst on Metal2
+   * - integrator_ota
+     - vdd, vss, inp, inn, outp, outn, vocm, vcms, ib, cmfb_out, load_gate, boostn_out, boostn_gate, boostp_out,
+       boostp_gate on Metal3
    * - idac
      - vdd, vss on Metal4; outp, outn, shunt, pos, neg, iref_p, iref_n on Metal2
+   * - cmloop_core
+     - vdd, vss, inp, inn, vcm, ib, amp, gate on Metal3
    * - bias
      - vdd, vss, iref, ib_int, ib_cm, ib_cmp, iref_p, iref_n, vocm on Metal3
    * - comparator
