@@ -570,8 +570,9 @@ and source on the same two nets) into one transistor with the widths added and n
 each junction's area and perimeter kept on its net, and drops dummies whose four terminals sit on one net. Every
 wiring capacitance stays. The kit's mismatch scales with the whole device's area, so one draw for the merged
 device has the spread of the fingers' draws together. signoff/camdelta.toml simulates these netlists, and the core
-configuration keeps Magic's own, so the core's rows still run on the netlist as extracted. A 33-cycle transfer run
-at tt fell from about 390 to about 200 CPU-seconds and a dac_charge run from 29 to 15.
+configuration keeps Magic's own, so the core's rows still run on the netlist as extracted. A dac_charge run at ss
+and 0 C fell from 29 to 15 CPU-seconds, and a 33-cycle transfer run at tt takes 226 CPU-seconds at the reltol
+below (about 390 in the CI run at commit ad63b7f, with three blocks still schematics).
 
 On the merged netlists the transfer run at tt and +55 nA stopped with "timestep too small" on node re at the
 strobe edge at 1.553 ms, at reltol 3e-4 and at abstol 1 pA. At reltol 2e-4 (226 CPU-seconds) and with a charge
