@@ -68,10 +68,13 @@ acquisition: python logic netlists
 	@grep -h -e "^codes:" -e "error_pct" -e "^iin_na" -e "late_" $(ACQUISITION_LOGS)
 	@test "$$(cat $(ACQUISITION_LOGS) | grep -c '^late_error_pct')" -eq 2
 
-# The transfer rows on the schematics, for comparison with the extracted core
+# The transfer rows, and the rows of the short benches and the start-up, on the schematics, for comparison with the
+# drawn modulator
 transfer-schematic: python logic layout
 	signoff sim $(CONFIG) transfer --corner tt,ss,ff --schematic --out build/transfer_schematic
 	@grep -h -e "^iin_na" -e "^error_pct" $(call post_logs,build/transfer_schematic)
+	signoff sim $(CONFIG) noise input_cm_loop ota_cmfb_loop integrator_loop boost_loop startup --corner tt,ss,ff \
+		--schematic --out build/schematic_rows
 
 # Block benches at the crossed corners, judged against the rows of those benches
 crossed: python logic netlists

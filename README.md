@@ -88,11 +88,17 @@ In the CI run at commit e62e413 both configurations end SIGNOFF PASS, with the t
 
 ## Layout of the core
 
-The core is drawn by one KLayout script (`make layout`) from the kit's PCells, and signoff checks it with the
-kit's DRC deck, LVS and a capacitance extraction in `signoff/camdelta_core.toml`. Its two locked rows, the
-boost-loop row and the bias block's reference row (bias_reference_error) are held on the extracted cells there,
-and its planted fault (a strap that joins the DAC's N unit stack to the reference stack's track) is caught by LVS.
-The bias block's area is from `signoff run signoff/camdelta_core.toml` on the drawing of commit 3c6d431.
+Every analog block of the modulator is a drawn leaf cell. One KLayout script (`make layout`) draws the seven
+cells from the kit's PCells, and signoff checks them with the kit's DRC deck, LVS and a capacitance extraction in
+`signoff/camdelta_core.toml`. Its rows run on Magic's extraction as written, each on one or two blocks: the
+two locked rows, the boost loop's margin, the input common-mode loop's margin on the drawn loop core with the drawn integrator and the
+electrodes, the bias block's DAC reference currents, and the comparator's decisions and decision time. Its
+planted faults (a strap that joins the DAC's N unit stack to the reference stack's track, and a Miller plate of
+the common-mode loop returned to n1 in both the schematic and the drawing) are caught by LVS and by the loop's
+margin. `make netlists` merges each device's parallel fingers in Magic's extraction into one transistor and
+drops dummies whose terminals all sit on one net, with every wiring capacitance kept, and the benches of
+`signoff/camdelta.toml` simulate these netlists (see `doc/failures.rst`, "CI's CPU time on the fully drawn
+modulator").
 
 | cell | devices and matching | area (um2) | picture |
 |---|---|---|---|
@@ -100,15 +106,15 @@ The bias block's area is from `signoff run signoff/camdelta_core.toml` on the dr
 | integrator_cint | eight 6.25 pF cap_cmim units in two rows, BAAB under ABBA, with their buses under and over the rows | 37033 | [png](doc/layout/integrator_cint.png) |
 | integrator_reset | seven small devices in an nmos and a pmos row | 315 | [png](doc/layout/integrator_reset.png) |
 | idac | N reference and unit stacks interleaved ABBAABBA in each row with dummies at the ends, P reference and unit split into single fingers in two rows of common-centroid order with dummies, each rppd in two halves stacked R0 R1 R1 R0 beside the pair, PMOS cascodes side by side in wells of their own, guard rings | 19373 | [png](doc/layout/idac.png) |
+| cmloop_core | seven levels on a Metal3 spine; output sinks and sources each as two chains of abutted segments in a cross quad with dummy rows along its edges, the DDA's four input devices in one common-centroid row A1 A2, B1 B2 B2 B1, A2 A1, the two 8 pF Miller plates over the middle rows, amp and gate on separate pins | 39922 | [png](doc/layout/cmloop_core.png) |
 | bias | three long stacks segment by segment in four rows of ABCCBA order turned by one place a row, half stacks ABCCBAABCCBA, dummies at every row end, PMOS pair in 2 x 18/10 units ABBA under BAAB, PMOS cascodes and vocm diodes in wells of their own, matched rppd in interleaved halves in one row, guard rings | 80334 | [png](doc/layout/bias.png) |
 | comparator | mirror-symmetric about one axis in four ringed levels (preamplifier pair with dummies, its loads, latch NMOS, latch PMOS and precharge) and the set-reset latch on top, mirrored nets sharing tracks, the clock only in the channels between the latch's NMOS and PMOS rows, between rail tracks | 5775 | [png](doc/layout/comparator.png) |
 
-The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` at commit af670d5, 72,643
-um2 for the four cells together (125,738 before the second layout pass), and the comparator's from the same
-command at commit 594875f. `doc/layout/README.rst` describes the
-drawing, with the extracted wiring of the nodes that matter: the CMFB sense node couples 1.45 and 1.44 fF to the
-two outputs (18.9 and 2.9 fF before), foldn and foldp carry 52.8 and 59.8 fF (157 and 167 fF before), and the
-DAC's switched node psw 21.6 fF (84 fF before).
+The areas are signoff's CELL.area_um2 from `signoff run signoff/camdelta_core.toml` in the CI run at commit
+5cb2f64, 198,674 um2 for the seven cells together. `doc/layout/README.rst` describes the drawing, with the
+extracted wiring of the nodes that matter: the CMFB sense node couples 1.45 and 1.44 fF to the two outputs,
+foldn and foldp carry 52.8 and 59.8 fF, the DAC's switched node psw 21.6 fF, the common-mode loop's n1 79.5 fF
+(which costs its margin about 5 degrees at ss), and the comparator's latch nodes xm and xp 12.03 and 12.02 fF.
 
 ## Corners and mismatch
 
@@ -139,23 +145,22 @@ from the rerun after the second fix, which gives source stepping 1000 iterations
 (`python3 benches/targets.py crossed --bench noise` at commit d1d1cc0); the noise figures of the other cases are
 unchanged by it.
 
-Fixed-seed mismatch spreads, recorded outside CI on the extracted core:
+Fixed-seed mismatch spreads, recorded outside CI on the fully drawn modulator:
 
 | figure | run | samples | mean | sigma | worst |
 |---|---|---|---|---|---|
-| input offset current at tt (nA) | `make input-offset` | 40 | -0.038 | 0.229 | -0.564 |
-| comparator offset at ss (mV) | `make comparator-offset` at commit af670d5 | 39 of 40 | 0.32 | 1.57 | 4.0 |
-| comparator offset at ff (mV) | `make comparator-offset` at commit af670d5 | 39 of 40 | 0.64 | 2.01 | 5.75 |
+| input offset current at tt (nA) | `make input-offset` at commit 0648107 | 40 | 0.064 | 0.262 | -0.604 |
+| comparator offset at ss (mV) | comparator bench, 40 samples, at commit 594875f | 40 | -0.22 | 1.06 | -2.0 |
+| comparator offset at ff (mV) | comparator bench, 40 samples, at commit 594875f | 39 of 40 | -0.02 | 1.73 | 4.0 |
 
-One of the comparator's 40 samples at each corner (34 at ss, 22 at ff) stopped with "timestep too small" on its
-bias input during the offset ramp, so `make comparator-offset` ends with an error and their offsets are missing
-from the figures. Before the comparator's inner nodes got their wiring estimates, samples 26 and 37 at ss stopped
-the same way. Steps held to 10 ns let both run (0.5 and 3.25 mV), but the same stop then met samples 15 and 23 at
-ss and 24 at ff. Reltol 1e-5, itl4 = 100, abstol 10 pA, gmin 10 pS, minbreak 10 ps, first-order gear and 5 or 40
-fF on the bias input each left one or more samples stopping at a strobe edge, so the cause is not settled. The
-input offset figures were recorded before the second layout pass.
-The integrator's output common mode spreads by -30 to +27 mV (sigma 12.9 mV) over the same 40 samples of the
-input offset bench.
+The input offset runs simulate the merged netlists of `make netlists`, and the comparator runs Magic's extraction
+of the drawn comparator (`signoff sim` of the comparator bench on the core configuration). Sample 6 at ff stopped
+with "timestep too small" on the comparator's bias input at a strobe edge, and its offset is missing. With the
+comparator bench's strobe driven through the kit's buffer, as in the channel, every sample at ss completes; with
+the ideal 1 ns strobe of earlier runs one or two samples at each corner stopped the same way. On the schematic
+comparator `make comparator-offset` at commit 31398c2 gave 40 of 40 at ss (sigma 1.03 mV, worst -2.5 mV) and 39 of
+40 at ff (sigma 1.32 mV, worst -2.88 mV). The integrator's output common mode spreads by -28.8 to +28.5 mV (sigma
+13.2 mV) over the 40 samples of the input offset bench.
 
 ## Acquisition from reset
 
@@ -239,9 +244,10 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 
 | command | what it does |
 |---|---|
-| `make` | installs the pinned Python packages, builds the logic, the core's layout and the routed logic, and runs one conversion of +55 nA and -30 nA at the typical corner, then prints the codes and the transfer error |
+| `make` | installs the pinned Python packages, builds the logic, the core's layout and netlists and the routed logic, and runs one conversion of +55 nA and -30 nA at the typical corner, then prints the codes and the transfer error |
 | `make check` | the same builds, then lints the logic, runs the Python, model and logic tests, and runs `signoff run` on `signoff/camdelta_core.toml` and `signoff/camdelta.toml` whole |
-| `make layout` | draws the core's four leaf cells into `build/layout` |
+| `make layout` | draws the modulator's seven leaf cells into `build/layout` |
+| `make netlists` | extracts the seven cells (`signoff extract`) and merges each device's parallel fingers into `build/simulated`, the netlists that `signoff/camdelta.toml` simulates |
 | `make flow` | routes `camdelta_logic` on the kit's stock OpenROAD flow (`flow/`) into `build/flow` |
 | `make layout-png` | renews the pictures in `doc/layout` |
 | `make plots` | renews the datasheet's plots in `doc/plots` from the recorded runs under `build/` (`SKIP=step` leaves the step plot out, `PARAMETERS=file.json` sets the model's parameters) |
@@ -249,7 +255,7 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make step` | step settling and overload recovery on the model, and a few cases on transistors at tt, into `build/step` |
 | `make ideal-loop` | prints the ideal loop's share of the DC transfer error over the electrode pole, DAC gain and comparator offset |
 | `make acquisition` | prints the ideal loop's acquisition table and runs +-100 nA from reset at ss for 80 cycles on transistors |
-| `make transfer-schematic` | runs the transfer rows on the schematics at tt, ss and ff |
+| `make transfer-schematic` | runs the transfer rows with the seven cells as schematics at tt, ss and ff |
 | `make crossed` | runs the block benches at eight crossed corners |
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
@@ -276,7 +282,7 @@ other work running beside it) took 41.4 minutes and 148.7 CPU-minutes.
 | `model/` | the real-number SystemVerilog model of the channel around the unchanged logic, its runner, the model bench, the sweeps and the step target, and the ideal loop in Python (`model/README.md` gives the equations) |
 | `benches/` | ngspice decks for every row and block, shared electrode and logic fragments, the power, logic and flow command benches and the recorded targets' runner |
 | `measure/` | Python measurements that the benches leave to a script: codes and transfer error, loop margin, band noise, SNDR, and the deck runner of the command benches |
-| `layout/` | the KLayout script that draws the core, one module per leaf cell, and the picture writer |
+| `layout/` | the KLayout script that draws the modulator's leaf cells, one module per cell, the picture writer, and the merge of parallel fingers in the extracted netlists |
 | `signoff/` | the channel's and the core's sign-off configurations, the locked limits (copies, never edited) and the list of open items |
 | `tests/` | Python tests of the measurements, the model and the logic, their own cases and the planted faults |
 | `doc/` | the datasheet, the design review table, the design failures met on the way, the plot script and the pictures |
