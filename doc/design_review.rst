@@ -102,7 +102,9 @@ test comes with a later part says so.
      - Measured CI time in the README. The channel runs use looser tolerances where the figures do not move, and
        the faults in CI run short benches; the circuit fault aimed at a model row runs at release only, for its
        cost. The CI runs at commits 4735fcf and 85bbf9d took 27.0 and 33.6 minutes on 8 cores and 107.9 and
-       134.3 CPU-minutes, and the one at commit e62e413 35.3 minutes and 145.5 CPU-minutes.
+       134.3 CPU-minutes, and the one at commit e62e413 35.3 minutes and 145.5 CPU-minutes. With every block
+       drawn, the channel simulates the extracted cells with their parallel fingers merged: the CI run at commit
+       868cba1 took 35.6 minutes and 137.1 CPU-minutes (240.1 on the unmerged netlists at commit 5cb2f64).
    * - 13
      - A full-scale step from reset is still 14 nA off after 8 samples, and inputs beyond +-175 nA take about 100
        samples to recover. No requirement covers them.

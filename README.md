@@ -24,66 +24,81 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure in this table comes from the CI run on a clean clone (`bash .ci/run` at commit e62e413, which runs
-`signoff run` on both configurations in `signoff/`), unless its column names another run. The integrator's OTA,
-its capacitors and reset switch, and the DAC are drawn and extracted (capacitance only). The bias block, the
-input common-mode loop and the comparator stay schematics with estimated wire loads. Corners are tt (1.2 V,
-27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). Model figures come from the
-real-number model with its parameters from the model bench's own block runs at that corner.
+Every figure in the extracted columns comes from the CI run on a clean clone (`bash .ci/run` at commit 868cba1,
+which runs `signoff run` on both configurations in `signoff/`), unless the row names another run. Every block of
+the modulator is drawn and extracted (capacitance only): the rows of `signoff/camdelta.toml` simulate the merged
+netlists of `make netlists`, and the core's rows Magic's extraction as written. The schematic column is from
+`make transfer-schematic` at commit 0648107, which runs the transfer rows, the short benches and the start-up
+with the seven cells as schematics (no wire loads inside the cells), at tt / ss / ff; the DAC charge, power and
+model rows were not run on the schematics. Corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff
+(1.32 V, 70 C, bcs passives). Model figures come from the real-number model with its parameters from the model
+bench's own block runs at that corner.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| DC transfer error at +55 and -30 nA, transistors (transfer_typical, transfer_error) | at most 2 % FS | 0.2083 | 0.2083 | 0.2083 | met |
-| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | 0.44 (0 C), 0.38 (70 C) | | met |
-| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | 0.94 (0 C), 0.93 (70 C) | | met |
-| DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.28 | 0.12 | 0.18 | met |
-| DAC reference currents of the drawn bias block against iref, worse of the two (core: bias_reference_error, the project's own row; `signoff run` on the core at commit 3c6d431) | within 1 % | 0.270 | 0.108 | 0.245 | met |
-| input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.170 | 1.188 | 1.149 | met |
-| the same noise against the project's own goal (input_noise_low) | at most 1.2 pA/rtHz | 1.170 | 1.188 | 1.149 | met |
-| output common-mode loop phase margin (ota_cmfb_phase_margin, both configurations) | at least 55 deg | 87.48 | 88.19 | 86.31 | met |
-| input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | at least 55 deg | 76.91 | 65.26 | 67.25 | met |
-| integrator loop phase margin with the electrode (integrator_phase_margin) | at least 55 deg | 93.85 | 94.14 | 93.66 | met |
-| gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 80.11 | 80.23 | 83.31 | met |
-| integrator output common mode less vocm, DC with the reset open (integrator_cm_error, the project's own row) | within 2.5 mV | -1.13 | 0.11 | 1.36 | met |
-| input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2192 | | met |
-| total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.22 | | | met |
-| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 74.73 | 74.26 | 74.67 | met (stretch met) |
-| model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0 | 0 | met |
-| SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 17.07 | 13.62 | 16.66 | met (stretch) |
-| failed checks of the logic's self-checking bench (logic_failures) | 0 | 0 | | | met |
-| unknown outputs after reset in Icarus (logic_reset_unknowns) | 0 | 0 | | | met |
-| routing DRC and antenna violations of the stock flow (flow_violations) | 0 | 0 | | | met |
-| setup and hold slack at the slow corner, 5 % derate (ns) | at least 0 | 1873.3558, 0.2918 | | | met |
-| setup and hold slack at the fast corner, 5 % derate (ns) | at least 0 | 1874.3176, 0.1232 | | | met |
+| row | limit | tt | ss | ff | schematic, tt / ss / ff | status |
+|---|---|---|---|---|---|---|
+| DC transfer error at +55 and -30 nA, transistors (transfer_typical, transfer_error) | at most 2 % FS | 0.2083 | 0.2083 | 0.2083 | 0.2083 / 0.2083 / 0.2083 | met |
+| worst DAC charge error, codes +7 and -5, 40 mismatch samples at 0 and 70 C (dac_charge_error) | at most 1.5 % FS | | 0.55 (0 C), 0.46 (70 C) | | | met |
+| extra charge per DAC pulse, either sign, the same samples (dac_charge) | at most 8 fC (plan) | | 0.89 (0 C), 0.84 (70 C) | | | met |
+| DAC charge error, DAC alone with its outputs at 0.35 V (core: dac_charge_error) | at most 1.5 % FS | 0.27 | 0.11 | 0.23 | | met |
+| DAC reference currents of the drawn bias block against iref, worse of the two (core: bias_reference_error, the project's own row) | within 1 % | 0.268 | 0.106 | 0.245 | | met |
+| comparator, wrong decisions after +-1 and +-50 mV steps (core: comparator_wrong_decisions, the project's own row) | 0 | 0 | 0 | 0 | | met |
+| comparator decision time from the strobe's rising edge, 1 and 50 mV (core: comparator_decision_time, the project's own row) | at most 1000 ns | 2.341 | 4.486 | 1.718 | | met |
+| input-referred noise, 1 to 20 Hz, .noise estimate with the DAC on (input_noise) | at most 3 pA/rtHz | 1.170 | 1.188 | 1.148 | 1.170 / 1.188 / 1.149 | met |
+| the same noise against the project's own goal (input_noise_low) | at most 1.2 pA/rtHz | 1.170 | 1.188 | 1.148 | 1.170 / 1.188 / 1.149 | met |
+| output common-mode loop phase margin (ota_cmfb_phase_margin) | at least 55 deg | 87.54 | 88.25 | 86.39 | 88.70 / 89.29 / 87.82 | met |
+| the same, core configuration (Magic's netlist) | at least 55 deg | 87.48 | 88.19 | 86.31 | | met |
+| input common-mode loop phase margin, lowest of -100, 0, +100 nA (input_cm_phase_margin) | at least 55 deg | 75.33 | 60.59 | 67.12 | 77.00 / 65.54 / 67.24 | met |
+| the same, core configuration (the project's own row there) | at least 55 deg | 75.31 | 60.44 | 67.12 | | met |
+| integrator loop phase margin with the electrode (integrator_phase_margin) | at least 55 deg | 93.86 | 94.14 | 93.66 | 93.92 / 94.20 / 93.77 | met |
+| gain-boost loop phase margin, weaker side (boost_phase_margin, the project's own row) | at least 60 deg | 80.57 | 80.70 | 83.68 | 83.26 / 83.53 / 86.28 | met |
+| the same, core configuration | at least 60 deg | 80.11 | 80.23 | 83.31 | | met |
+| integrator output common mode less vocm, DC with the reset open (integrator_cm_error, the project's own row) | within 2.5 mV | -1.13 | 0.16 | 1.36 | -1.18 / -0.84 / 1.35 | met |
+| input settled within 10 mV after a 100 us supply ramp (startup_time) | at most 2 ms | | 1.2508 | | 1.3657 / 1.2158 / 2.9657 | met |
+| total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.22 | | | | met |
+| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 74.49 | 74.69 | 74.57 | | met (stretch met) |
+| model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0.2604 | 0 | | met |
+| SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 16.60 | 15.59 | 13.13 | | met (stretch) |
+| failed checks of the logic's self-checking bench (logic_failures) | 0 | 0 | | | | met |
+| unknown outputs after reset in Icarus (logic_reset_unknowns) | 0 | 0 | | | | met |
+| routing DRC and antenna violations of the stock flow (flow_violations) | 0 | 0 | | | | met |
+| setup and hold slack at the slow corner, 5 % derate (ns) | at least 0 | 1873.3558, 0.2918 | | | | met |
+| setup and hold slack at the fast corner, 5 % derate (ns) | at least 0 | 1874.3176, 0.1232 | | | | met |
 
-The core's DAC row is from the core configuration in the same run. The slack rows are printed at tt because the
+The start-up row is taken at ss only. On the schematics the run at ff left the 10 mV band once more at 2.97 ms
+and ended 1.7 mV off; on the drawn modulator the same run at ff settles at 0.87 ms (`signoff sim` of the start-up
+at commit 555f03d). The cause on the schematics has not been looked into.
+
+The core rows are from the core configuration in the same CI run. The slack rows are printed at tt because the
 flow bench times the routed logic itself at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
 logic's power is the routed netlist's power report at the typical Liberty with the activity of a +55 nA conversion,
-so the ss and ff total is not given. The model's SQNR is 80.09, 77.62 and 78.44 dB at tt, ss and ff, and the
-single-bit loop's 63.02, 64.00 and 61.78 dB. The transistor channel's mean code at +55 nA over the 96 samples is
-4.41667 at every corner, and so is the model's. The model bench's channel run completed at its first settings
-(reltol 3e-4, see `doc/failures.rst`) at every corner. The electrode pole is 16.08, 14.96 and 18.03 us at tt, ss
-and ff (plan: at most 20 us), and the peak integrator swing during the transfer runs is 0.458 V differential (ff,
-+55 nA). The noise fell from 1.521, 1.571 and 1.445 pA/rtHz to the figures above when the bias block's mirrors
-were degenerated (its share at tt from 1.092 to 0.498 pA/rtHz), and with it the model's SNDR rose by about 2 dB.
+so the ss and ff total is not given. The model's SQNR is 79.68, 77.48 and 77.75 dB at tt, ss and ff, and the
+single-bit loop's 63.08, 61.89 and 64.62 dB. The transistor channel's mean code at +55 nA over the 96 samples is
+4.41667 at every corner, and the model's 4.41667, 4.39583 and 4.41667. The model bench's channel run completed
+at its first settings (reltol 2e-4, see `doc/failures.rst`) at every corner. The electrode pole is 16.08, 14.96
+and 18.03 us at tt, ss and ff (plan: at most 20 us), and the peak integrator swing during the transfer runs is
+0.458 V differential (ff, +55 nA). On the fully drawn modulator the input common-mode loop's margin at ss is about
+5 degrees lower than on the schematic, because of the wiring on its first stage's output n1 (see
+`doc/failures.rst`, "Drawing the input common-mode loop").
 
 Four planted faults are caught, each in a copy of the project. Three run in every CI run. The fourth, aimed at a
-model row, reruns the model bench at three corners, which took 75.5 minutes of the CI run's time (about 25 at each
-corner), and CI would then need well over its 150 CPU-minutes. Three recorded attempts at a cheaper channel run
+model row, reruns the model bench at three corners, 19 CPU-minutes at tt on the fully drawn modulator (`signoff sim` at commit 555f03d), and CI
+would then need more than its 150 CPU-minutes. Three recorded attempts at a cheaper channel run
 (`doc/failures.rst`, "CI's CPU time with the model-row fault") each saved about a tenth, so this fault runs at
 release only (`signoff run signoff/camdelta.toml --release`, release = true in its entry). The release run at
-commit 1c46864 ended SIGNOFF PASS for both configurations with all four caught, and on the present circuit the
-faulted model bench at tt (`signoff sim` in a patched copy at commit af670d5) still reads model_agreement 44.53 %
-FS, against a 1 % limit:
+commit 1c46864 ended SIGNOFF PASS for both configurations with all four caught, and the faulted model bench at tt
+(`signoff sim` in a patched copy at commit af670d5, before the common-mode loop was drawn) read model_agreement
+44.53 % FS, against a 1 % limit. The two faults of the common-mode loop now make the same slip in its schematic
+and its drawing, so that LVS passes and the rows must catch them; the release fault was not run again on the
+drawn loop.
 
 | fault | kind | caught by |
 |---|---|---|
-| the common-mode loop's Miller plate returned to n1 instead of the zero resistor (`tests/faults/cmloop_miller_plate_to_n1.patch`) | circuit | input_cm_phase_margin |
+| the common-mode loop's Miller plate returned to n1 instead of the zero resistor, in the schematic and the drawing (`tests/faults/cmloop_miller_plate_to_n1.patch`) | circuit, core configuration | the core's input_cm_phase_margin |
 | the DAC's N unit strapped to the reference stack's track (`tests/faults/idac_unit_strap_to_reference.patch`) | layout | the core's LVS |
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
-| the common-mode loop's sink on inn instanced from the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff in the release run at commit 1c46864 (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396), and 44.53 % FS at tt at commit af670d5 |
+| the common-mode loop's sink on inn instanced and drawn as the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff in the release run at commit 1c46864 (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396), and 44.53 % FS at tt at commit af670d5 |
 
-In the CI run at commit e62e413 both configurations end SIGNOFF PASS, with the three faults of CI caught, and
+In the CI run at commit 868cba1 both configurations end SIGNOFF PASS, with the three faults of CI caught, and
 `signoff/pending` holds no row.
 
 ## Layout of the core
@@ -118,32 +133,29 @@ foldn and foldp carry 52.8 and 59.8 fF, the DAC's switched node psw 21.6 fF, the
 
 ## Corners and mismatch
 
-Each block's short benches were run once, outside CI, at crossed corners with `make crossed` (on the extracted
-core), which holds them to the rows of those benches. The locked corners are unchanged. The table below was
-recorded before the second layout pass and before the bias block's mirrors were degenerated, and has not been run
-again since; the noise column in particular is from the old bias block.
+Each block's short benches were run once, outside CI, at crossed corners with `make crossed`, which holds them to
+the rows of those benches. The table below is from that run at commit 0648107, on the fully drawn modulator (the
+merged netlists of `make netlists`). The locked corners are unchanged.
 
 | case | CMFB margin (deg) | input CM margin, lowest (deg) | boost margin (deg) | tau (us) | DC gain (dB) | swing per side (V) | DAC gain error (%) | DAC charge error (% FS) | noise (pA/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 0 C, wcs | 84.2 | 65.3 | 75.6 | 14.96 | 88.1 | 0.307 | -0.12 | 0.11 | 1.571 |
-| ss, 1.08 V, 70 C, wcs | 84.6 | 68.7 | 77.1 | 18.40 | 83.3 | 0.292 | -0.08 | 0.07 | 1.489 |
-| ff, 1.08 V, 70 C, bcs | 81.7 | 68.5 | 80.0 | 18.33 | 77.1 | 0.326 | -0.25 | 0.23 | 1.443 |
-| ff, 1.32 V, 0 C, bcs | 80.5 | 70.8 | 75.3 | 14.61 | 90.8 | 0.434 | -0.69 | 0.62 | 1.535 |
-| sf, 1.2 V, 27 C | 82.6 | 76.1 | 76.1 | 16.05 | 86.6 | 0.367 | -0.19 | 0.17 | 1.536 |
-| fs, 1.2 V, 27 C | 83.2 | 76.7 | 76.0 | 16.11 | 88.3 | 0.362 | -0.44 | 0.39 | 1.507 |
-| ss, 1.08 V, 0 C, bcs | 82.7 | 64.8 | 75.3 | 14.98 | 88.2 | 0.305 | -0.12 | 0.11 | 1.614 |
-| ff, 1.32 V, 70 C, wcs | 83.1 | 70.5 | 79.9 | 18.04 | 78.5 | 0.440 | +0.02 | 0.01 | 1.405 |
+| ss, 1.08 V, 0 C, wcs | 88.25 | 60.59 | 80.70 | 14.96 | 88.1 | 0.323 | -0.13 | 0.11 | 1.188 |
+| ss, 1.08 V, 70 C, wcs | 88.16 | 65.70 | 82.02 | 18.40 | 82.5 | 0.294 | -0.11 | 0.09 | 1.149 |
+| ff, 1.08 V, 70 C, bcs | 86.59 | 68.36 | 83.93 | 18.29 | 73.8 | 0.341 | -0.48 | 0.42 | 1.147 |
+| ff, 1.32 V, 0 C, bcs | 86.49 | 70.59 | 79.43 | 14.61 | 90.1 | 0.440 | -0.79 | 0.70 | 1.186 |
+| sf, 1.2 V, 27 C | 87.37 | 74.41 | 80.95 | 16.06 | 85.6 | 0.370 | -0.22 | 0.19 | 1.182 |
+| fs, 1.2 V, 27 C | 87.66 | 76.44 | 80.56 | 16.11 | 88.0 | 0.365 | -0.49 | 0.43 | 1.160 |
+| ss, 1.08 V, 0 C, bcs | 87.47 | 60.14 | 79.72 | 14.98 | 88.1 | 0.322 | -0.13 | 0.11 | 1.236 |
+| ff, 1.32 V, 70 C, wcs | 87.32 | 70.38 | 84.19 | 18.01 | 74.8 | 0.459 | -0.37 | 0.34 | 1.105 |
 
-Every row holds at every crossed corner, and the integrator's loop margin is 93.3 to 94.2 degrees throughout.
-Two figures of the plan's budgets are missed, and neither is a row. The integrator's linear swing at ss, 1.08 V
-and 70 C is 0.292 V per side against the planned 0.3 V; the peak swing of a conversion at +55 nA is 0.42 V
-differential, 0.21 V per side. The DAC's systematic gain error is -0.69 % at ff, 1.32 V and 0 C and -0.44 % at
-fs, against the planned 0.3 %; the DAC charge error row, which the specification takes at the slow corner, is met
-there with room. At the first run of `make crossed` the noise bench had no operating point at the two slow and
-cold cases, and after that fix still none at ss with bcs passives (see `doc/failures.rst`). Its figures above are
-from the rerun after the second fix, which gives source stepping 1000 iterations a step and skips gmin stepping
-(`python3 benches/targets.py crossed --bench noise` at commit d1d1cc0); the noise figures of the other cases are
-unchanged by it.
+Every locked row holds at every crossed corner, the integrator's loop margin is 93.4 to 94.3 degrees throughout,
+and the comparator decides every step of +-1 and +-50 mV correctly in 4.5 ns at most. The project's own noise
+goal (input_noise_low, at most 1.2 pA/rtHz) is missed at ss with bcs passives, 1.236 pA/rtHz; CI takes that row
+at the locked corners only, where it holds. Two figures of the plan's budgets are missed, and neither is a row.
+The integrator's linear swing at ss, 1.08 V and 70 C is 0.294 V per side against the planned 0.3 V; the peak
+swing of a conversion at +55 nA is 0.42 V differential, 0.21 V per side. The DAC's systematic gain error is
+-0.79 % at ff, 1.32 V and 0 C and -0.49 % at fs, against the planned 0.3 %; the DAC charge error row, which the
+specification takes at the slow corner, is met there with room.
 
 Fixed-seed mismatch spreads, recorded outside CI on the fully drawn modulator:
 
@@ -260,17 +272,20 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
-`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit e62e413)
-took 35.3 minutes of wall time on 8 cores (the aim was 30) and 145.5 minutes of CPU time (user 144.3 plus sys
-1.3), against a budget of 150. From the CPU time, a 2-core machine needs at least about 73 minutes. Its longest
-runs are the model bench's three (about 25 CPU-minutes each, most of it the 105-cycle channel run), the six
-transfer runs and the start-up run (about 6 to 7 CPU-minutes each) and the 80 dac_charge runs (about 16 to 20
-CPU-seconds each), timed one at a time outside CI. The project's own rows input_noise_low and
-integrator_cm_error read figures of the noise and integrator_loop benches, which CI runs anyway, so they add no
-CPU time. The transfer and start-up decks run at reltol 3e-4, which costs about a fifth more than 1e-3 in those
-runs (see `doc/failures.rst`), and the 100 ns clock edges and the shorter dac_charge run each save about a tenth
-of their benches' time. An earlier run of the same benches with the start-up run stopped early (commit af670d5,
-other work running beside it) took 41.4 minutes and 148.7 CPU-minutes.
+`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 868cba1)
+took 35.6 minutes of wall time on 8 cores and 137.1 minutes of CPU time (user 135.4 plus sys 1.7), against a
+budget of 150. From the CPU time, a 2-core machine needs at least about 69 minutes. Its longest runs are the model
+bench's three (about 19 CPU-minutes at tt, most of it the 105-cycle channel run), the six transfer runs and the
+start-up run (about 4 CPU-minutes each) and the 80 dac_charge runs (about 15 CPU-seconds each), timed outside CI.
+The channel's benches simulate the merged netlists of `make netlists`: on Magic's netlists, with every finger and
+dummy a transistor of its own, the same CI took 55.1 minutes and 240.1 CPU-minutes (commit 5cb2f64). The rows
+that this drawing added run in the core configuration: the input common-mode loop's margin (three AC runs of
+under 30 CPU-seconds, and its planted fault reruns them), the bias block's reference currents (three operating
+points of a few seconds) and the comparator's two rows, which read one run of the comparator bench at each corner
+(about 1.5 to 3 CPU-minutes each). The project's own rows input_noise_low and integrator_cm_error read figures of
+the noise and integrator_loop benches, which CI runs anyway, so they add no CPU time. The transfer and start-up
+decks run at reltol 2e-4 (see `doc/failures.rst`), and the 100 ns clock edges and the shorter dac_charge run each
+save about a tenth of their benches' time.
 
 ## Repository
 
@@ -289,11 +304,13 @@ other work running beside it) took 41.4 minutes and 148.7 CPU-minutes.
 
 ## Status
 
-Every part of the specification is built. Every analog block is transistors at every corner, the core is drawn,
-DRC and LVS clean and extracted, and every transistor row runs on the extracted core. The real-number model takes
-its parameters from block runs at each corner and agrees with the transistors at +55 nA at every corner, every row
-of both locked files and every row of the project's own is met, the logic has its self-checking bench, reset test
-and routed flow with its power, and four planted faults are caught (three in CI, the one aimed at a model row at
-release, for CI's CPU time). `signoff/pending` is empty. The comparator-offset target still loses one of its 40
-samples at each corner to a solver stop.
+Every part of the specification is built. Every analog block is transistors at every corner, every block of the
+modulator is drawn, DRC and LVS clean and extracted, and every transistor row runs on the drawn modulator. The
+real-number model takes its parameters from block runs at each corner and agrees with the transistors at +55 nA
+within 0.27 % FS at every corner, every row of both locked files and every row of the project's own is met, the
+logic has its self-checking bench, reset test and routed flow with its power, and four planted faults are caught
+(three in CI, the one aimed at a model row at release, for CI's CPU time). `signoff/pending` is empty. Outside
+CI, the comparator's mismatch run loses one of its 40 samples at ff to a solver stop, the project's own noise goal
+is missed at one crossed corner (ss with bcs passives, 1.236 pA/rtHz), and the start-up on the schematics at ff
+settles late.
 `doc/datasheet.md` is the user guide, with its plots in `doc/plots`.

@@ -7,7 +7,7 @@ PWM current DAC clocked at 160 kHz closes the loop, so one comparator and one pa
 4-bit quantizer and DAC with no element matching.
 
 You get two parts: the analog top `modulator` (`ip/modulator.spice`, hand-written SPICE on the kit's sg13_lv
-devices, cap_cmim and rppd, with the integrator and the DAC drawn by `layout/`) and the logic `camdelta_logic`
+devices, cap_cmim and rppd, with every block drawn by `layout/`) and the logic `camdelta_logic`
 (`rtl/`, synthesisable SystemVerilog, routed with the kit's stock OpenROAD flow). A real-number SystemVerilog
 model of the channel (`model/`) runs the unchanged logic for records that are too long for transistors.
 
@@ -86,11 +86,10 @@ is reset. The reset opens at a slot 0, and the first decision comes at the end o
 
 ## Electrical characteristics
 
-Each figure comes from the CI run on a clean clone at commit e62e413 (`bash .ci/run`), except where its source
+Each figure comes from the CI run on a clean clone at commit 868cba1 (`bash .ci/run`), except where its source
 names another run. The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
-the lower and higher of those. "Extracted" runs have the integrator's OTA, capacitors and reset switch and the DAC
-extracted from their layout (capacitance only), with the bias block, input common-mode loop and comparator as
-schematics with estimated wire loads.
+the lower and higher of those. "Extracted" runs have every block of the modulator extracted from its layout
+(capacitance only), with each device's parallel fingers merged.
 
 | parameter | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
@@ -98,29 +97,29 @@ schematics with estimated wire loads.
 | resolution (one code) | | 12.5 | | nA | design |
 | output rate | | 10 | | kS/s | design |
 | DC transfer error at +55 and -30 nA, mean of 24 codes after 8 | | 0.2083 | 0.2083 | % FS | extracted, transfer rows |
-| DAC charge error, codes +7 and -5, 40 mismatch samples at ss, 0 and 70 C | | | 0.44 | % FS | extracted, dac_charge_error |
-| DAC extra charge per pulse, either sign, the same samples | | | 0.94 | fC | extracted, dac_charge |
-| DAC gain error, the same samples | -0.51 | | 0.31 | % | extracted, dac_charge |
-| input offset current, 40 mismatch samples at tt (sigma 0.229) | -0.564 | -0.038 | | nA | extracted, `make input-offset` before the second layout pass |
-| input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.149 | 1.170 | 1.188 | pA/rtHz | extracted, input_noise and input_noise_low |
-| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 74.26 | 74.73 | 74.73 | dB | model |
-| SQNR, noise off, the same sine | 77.62 | 80.09 | 80.09 | dB | model |
-| SQNR of the single-bit loop at the same comparator rate | 61.78 | 63.02 | 64.00 | dB | model |
-| SQNR advantage over the single-bit loop | 13.62 | 17.07 | 17.07 | dB | model |
-| model against transistors, mean code at +55 nA over 96 samples | | 0 | 0 | % FS | model and extracted, model_agreement |
-| integrator DC gain | 74.84 | 87.33 | 88.12 | dB | extracted, model bench's block run |
+| DAC charge error, codes +7 and -5, 40 mismatch samples at ss, 0 and 70 C | | | 0.55 | % FS | extracted, dac_charge_error |
+| DAC extra charge per pulse, either sign, the same samples | | | 0.89 | fC | extracted, dac_charge |
+| DAC gain error, the same samples | -0.63 | | 0.32 | % | extracted, dac_charge |
+| input offset current, 40 mismatch samples at tt (sigma 0.262) | -0.604 | 0.064 | 0.488 | nA | extracted, `make input-offset` at commit 0648107 |
+| input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.148 | 1.170 | 1.188 | pA/rtHz | extracted, input_noise and input_noise_low |
+| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 74.49 | 74.49 | 74.69 | dB | model |
+| SQNR, noise off, the same sine | 77.48 | 79.68 | 79.68 | dB | model |
+| SQNR of the single-bit loop at the same comparator rate | 61.89 | 63.08 | 64.62 | dB | model |
+| SQNR advantage over the single-bit loop | 13.13 | 16.60 | 16.60 | dB | model |
+| model against transistors, mean code at +55 nA over 96 samples | | 0 | 0.2604 | % FS | model and extracted, model_agreement |
+| integrator DC gain | 74.83 | 87.33 | 88.12 | dB | extracted, model bench's block run |
 | integrator linear swing per side (6 dB gain drop), lower of both directions | 0.3227 | 0.3674 | 0.459 | V | extracted, model bench's block run |
 | integrating capacitance per side | 22.8 | 25.15 | 27.64 | pF | extracted, model bench's block run |
-| electrode pole | 14.958 | 16.082 | 18.030 | us | extracted, integrator_loop |
+| electrode pole | 14.957 | 16.081 | 18.028 | us | extracted, integrator_loop |
 | integrator output common mode less vocm, DC with the reset open | -1.13 | -1.13 | 1.36 | mV | extracted, integrator_cm_error |
-| output common-mode loop phase margin | 86.31 | 87.48 | 88.19 | deg | extracted, ota_cmfb_phase_margin |
-| input common-mode loop phase margin, lowest of -100, 0 and +100 nA | 65.26 | 76.91 | 76.91 | deg | extracted, input_cm_phase_margin |
-| integrator loop phase margin | 93.66 | 93.85 | 94.14 | deg | extracted, integrator_phase_margin |
-| gain-boost loop phase margin, weaker side | 80.11 | 80.11 | 83.31 | deg | extracted, boost_phase_margin |
-| comparator offset, 39 of 40 mismatch samples at ss and at ff (sigma 1.57 and 2.01) | | | 5.75 | mV | schematic, `make comparator-offset` at commit af670d5 |
-| comparator decision time, 1 mV | 1.161 | 1.518 | 2.776 | ns | schematic, model bench's block run |
-| start-up, inputs within 10 mV of 0.35 V after a 100 us supply ramp, ss | | | 1.2192 | ms | extracted, startup_time |
-| power, analog, idle | | 9.867 | | uW | extracted, total_power |
+| output common-mode loop phase margin | 86.39 | 87.54 | 88.25 | deg | extracted, ota_cmfb_phase_margin |
+| input common-mode loop phase margin, lowest of -100, 0 and +100 nA | 60.59 | 75.33 | 75.33 | deg | extracted, input_cm_phase_margin |
+| integrator loop phase margin | 93.66 | 93.86 | 94.14 | deg | extracted, integrator_phase_margin |
+| gain-boost loop phase margin, weaker side | 80.57 | 80.57 | 83.68 | deg | extracted, boost_phase_margin |
+| comparator offset, 40 mismatch samples at ss and 39 of 40 at ff (sigma 1.06 and 1.73) | | | 4.0 | mV | extracted, comparator bench at commit 594875f |
+| comparator decision time, 1 and 50 mV | 1.716 | 2.338 | 4.479 | ns | extracted, model bench's block run |
+| start-up, inputs within 10 mV of 0.35 V after a 100 us supply ramp, ss | | | 1.2508 | ms | extracted, startup_time |
+| power, analog, idle | | 9.865 | | uW | extracted, total_power |
 | power, logic, routed netlist with a +55 nA conversion's activity | | 0.3521 | | uW | routed netlist, total_power |
 | power, total at 1.2 V | | 10.22 | | uW | total_power |
 | logic setup slack, slow and fast Liberty, 5 % derate | 1873.3558 | | | ns | routed netlist, flow |
@@ -135,9 +134,10 @@ extra charge of 16 fC on every pulse of either sign.
 ## Curves
 
 These plots are made by `doc/plots.py` (`make plots`) from recorded runs, and each names its run in its caption.
-The loop gain, noise, start-up and transistor transfer points come from the run folders of the CI run at commit
-0cad5a5, the SNDR sweep and the model's transfer from `make model-sweep`, the spectrum from the model at the typical
-parameters of that sweep, and the steps from `make step`.
+The loop gain, noise and start-up come from the run folders of the CI run at commit 868cba1, on the fully drawn
+modulator, and the transistor transfer points from those of the CI run at commit 0cad5a5 (the same window means,
+0.2083 % FS). The SNDR sweep and the model's transfer come from `make model-sweep`, the spectrum from the model at
+the typical parameters of that sweep, and the steps from `make step`.
 
 ![output spectrum](plots/spectrum.png)
 
@@ -155,11 +155,11 @@ DC transfer and INL from -100 to +100 nA (model, mean of 1024 codes), with the t
 
 ![loop gain](plots/loops.png)
 
-Loop gain of the output and input common-mode loops at tt, ss and ff (extracted core).
+Loop gain of the output and input common-mode loops at tt, ss and ff (fully drawn modulator).
 
 ![start-up](plots/startup.png)
 
-The inputs after a 100 us supply ramp at ss (extracted core).
+The inputs after a 100 us supply ramp at ss (fully drawn modulator).
 
 ![noise](plots/noise.png)
 
@@ -170,8 +170,10 @@ clocked, and ngspice has no periodic noise analysis.
 
 Step settling and overload recovery (model, and three cases on transistors at tt).
 
-The core's layout is shown in `doc/layout` ([OTA](layout/integrator_ota.png),
-[capacitors](layout/integrator_cint.png), [reset switch](layout/integrator_reset.png), [DAC](layout/idac.png)).
+The modulator's layout is shown in `doc/layout` ([OTA](layout/integrator_ota.png),
+[capacitors](layout/integrator_cint.png), [reset switch](layout/integrator_reset.png), [DAC](layout/idac.png),
+[input common-mode loop](layout/cmloop_core.png), [bias](layout/bias.png), [comparator](layout/comparator.png)),
+198,674 um2 for the seven cells.
 
 ## Steps and overload
 
@@ -209,6 +211,6 @@ settled, and discard the first 40 samples after a full-scale step or 100 samples
 - The SNDR, the SQNR and the spectra are from the model. A transistor run of 65536 samples is out of reach.
 - Steps and overload were run on transistors at tt for three cases only.
 - Mismatch is sampled for the DAC charge error (ss), the input offset current (tt) and the comparator offset (ss
-  and ff). One of the comparator's 40 samples at each corner stopped with "timestep too small" and is missing
-  from its figures.
+  and ff). One of the comparator's 40 samples at ff stopped with "timestep too small" and is missing from its
+  figures.
 - The logic's power is taken at the typical Liberty only, so the total power is given at tt only.
