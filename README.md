@@ -28,9 +28,9 @@ Every figure in the extracted columns comes from the CI run on a clean clone (`b
 which runs `signoff run` on both configurations in `signoff/`), unless the row names another run. Every block of
 the modulator is drawn and extracted (capacitance only): the rows of `signoff/camdelta.toml` simulate the merged
 netlists of `make netlists`, and the core's rows Magic's extraction as written. The schematic column is from
-`make transfer-schematic` at commit 0648107, which runs the transfer rows, the short benches and the start-up
-with the seven cells as schematics (no wire loads inside the cells), at tt / ss / ff; the DAC charge, power and
-model rows were not run on the schematics. Corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff
+`make transfer-schematic` at commit 0648107, with the seven cells as schematics (no wire loads inside the cells),
+at tt / ss / ff: its transfer runs, and the short benches and the start-up run by the `signoff sim --schematic`
+command that the target now runs after them. The DAC charge, power and model rows were not run on the schematics. Corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff
 (1.32 V, 70 C, bcs passives). Model figures come from the real-number model with its parameters from the model
 bench's own block runs at that corner.
 
@@ -267,7 +267,7 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make step` | step settling and overload recovery on the model, and a few cases on transistors at tt, into `build/step` |
 | `make ideal-loop` | prints the ideal loop's share of the DC transfer error over the electrode pole, DAC gain and comparator offset |
 | `make acquisition` | prints the ideal loop's acquisition table and runs +-100 nA from reset at ss for 80 cycles on transistors |
-| `make transfer-schematic` | runs the transfer rows with the seven cells as schematics at tt, ss and ff |
+| `make transfer-schematic` | runs the transfer rows, the short benches and the start-up with the seven cells as schematics at tt, ss and ff |
 | `make crossed` | runs the block benches at eight crossed corners |
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
