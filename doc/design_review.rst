@@ -43,8 +43,9 @@ test comes with a later part says so.
        200 nA give a 3-sigma offset of about 4.5 % of full scale, and no row samples it.
      - serious
      - Iq of about 70 nA and output devices of at least 1000 um2 each.
-     - ``make input-offset``: 40 fixed-seed samples at tt give a sigma of 0.229 nA and a worst case of 0.564 nA
-       (recorded on the extracted core).
+     - ``make input-offset``: 40 fixed-seed samples at tt give a sigma of 0.262 nA and a worst case of 0.604 nA
+       on the fully drawn modulator, with the loop's output devices in two-dimensional common centroid (commit
+       0648107; 0.229 and 0.564 nA before the loop was drawn).
    * - 4
      - With the kit's flicker data the DAC held on and the common-mode outputs alone exceeded 3 pA/rtHz.
      - serious
