@@ -274,7 +274,8 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
 `make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME (commit 868cba1)
 took 35.6 minutes of wall time on 8 cores and 137.1 minutes of CPU time (user 135.4 plus sys 1.7), against a
-budget of 150. From the CPU time, a 2-core machine needs at least about 69 minutes. Its longest runs are the model
+budget of 150; a run at commit 79bb76e gave the same figures in 34.5 minutes and 137.8 CPU-minutes. From the CPU
+time, a 2-core machine needs at least about 69 minutes. Its longest runs are the model
 bench's three (about 19 CPU-minutes at tt, most of it the 105-cycle channel run), the six transfer runs and the
 start-up run (about 4 CPU-minutes each) and the 80 dac_charge runs (about 15 CPU-seconds each), timed outside CI.
 The channel's benches simulate the merged netlists of `make netlists`: on Magic's netlists, with every finger and
