@@ -1,7 +1,7 @@
 # Bias distribution
 
-from layout.primitives import (RING, Canvas, Channel, DoubleRow, Row, chain, dummy, guard_ring, outline, resistor,
-                               row_width, stub, unit)
+from layout.primitives import (RING, Canvas, Channel, DoubleRow, Row, appearances, chain, dummy, guard_ring, outline,
+                               resistor, row_width, stack, stub, unit)
 
 ROW_GAP = 3.0
 SPINE_PITCH = 0.8
@@ -191,30 +191,18 @@ def draw(layout):
     canvas = Canvas(layout, "bias")
 
     # levels from the bottom, each placed once the one below is wired
-    rows = {}
-    y = 0.0
-    for name, kind, build in LEVELS:
-        row = level(canvas, kind, build)
-        row.y = y + row.depth()
-        row.place()
-        row.wire()
-        rows[name] = row
-        y = row.ring[3] + ROW_GAP
+    rows = stack({name: level(canvas, kind, build) for name, kind, build in LEVELS}, ROW_GAP)
 
     # spine columns for ports and for nets found in more than one channel
-    appearances = {}
-    for row in rows.values():
-        for channel in row.channels():
-            for net in channel.nets():
-                appearances.setdefault(net, []).append(channel)
-    wanted = set(PORTS) | {net for net, found in appearances.items() if len(found) > 1}
+    net_channels = appearances(rows)
+    wanted = set(PORTS) | {net for net, channels in net_channels.items() if len(channels) > 1}
     columns = [net for net in SPINE if net in wanted] + sorted(wanted - set(SPINE))
     spine_x = {net: round((index - (len(columns) - 1) / 2) * SPINE_PITCH, 3) for index, net in enumerate(columns)}
 
     # tap every channel onto its nets' columns
     spine_ys = {net: [] for net in spine_x}
     for net in spine_x:
-        for channel in appearances.get(net, []):
+        for channel in net_channels.get(net, []):
             channel.tap(net, spine_x[net])
             spine_ys[net].append(channel.tracks[net])
 

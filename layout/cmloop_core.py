@@ -1,7 +1,7 @@
 # Input common-mode loop core
 
-from layout.primitives import (Canvas, DoubleRow, Row, Unit, arrange, centroid, chain, dummy, mim, row_width, run,
-                               stub, unit, via, via_at)
+from layout.primitives import (Canvas, DoubleRow, Row, Unit, appearances, arrange, centroid, chain, dummy, mim,
+                               row_width, run, stack, stub, unit, via, via_at)
 
 ROW_GAP = 3.0
 SPINE_PITCH = 0.8
@@ -173,24 +173,12 @@ def draw(layout):
     canvas = Canvas(layout, "cmloop_core")
 
     # levels from the bottom, each placed once the one below is wired
-    rows = {}
-    y = 0.0
-    for name, kind, build, border in LEVELS:
-        row = level(canvas, kind, build, border)
-        row.y = y + row.depth()
-        row.place()
-        row.wire()
-        rows[name] = row
-        y = row.ring[3] + ROW_GAP
+    rows = stack({name: level(canvas, kind, build, border) for name, kind, build, border in LEVELS}, ROW_GAP)
 
     # spine columns for ports, capacitor nets and nets found in more than one channel
-    appearances = {}
-    for row in rows.values():
-        for channel in row.channels():
-            for net in channel.nets():
-                appearances.setdefault(net, []).append(channel)
+    net_channels = appearances(rows)
     wanted = set(PORTS) | {net for cap in CAPACITORS for net in cap[2:4]}
-    wanted |= {net for net, found in appearances.items() if len(found) > 1}
+    wanted |= {net for net, channels in net_channels.items() if len(channels) > 1}
     middle = SPINE.index("gate")
     order = SPINE[:middle] + sorted(wanted - set(SPINE)) + SPINE[middle:]
     columns = [net for net in order if net in wanted]
@@ -200,7 +188,7 @@ def draw(layout):
     # tap every channel onto its nets' columns
     spine_ys = {net: [] for net in spine_x}
     for net in spine_x:
-        for channel in appearances.get(net, []):
+        for channel in net_channels.get(net, []):
             channel.tap(net, spine_x[net])
             spine_ys[net].append(channel.tracks[net])
 

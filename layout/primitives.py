@@ -924,3 +924,25 @@ def tie_dummy(canvas, device, side, pad, rail_y):
     for strip in device.strips:
         end = strip.top if side == "top" else strip.bottom
         stub(canvas, "Metal1", strip.center().x, end, rail_y, 0.16)
+
+
+def stack(rows, gap):
+    """Place and wire rows from the bottom up, each a gap above the ring of the one below; returns the rows."""
+    y = 0.0
+    for row in rows.values():
+        row.y = y + row.depth()
+        row.place()
+        row.wire()
+        y = row.ring[3] + gap
+    return rows
+
+
+def appearances(rows):
+    """Every net of the rows' channels, with the channels it appears in."""
+    found = {}
+    for row in rows.values():
+        for channel in row.channels():
+            for net in channel.nets():
+                found.setdefault(net, []).append(channel)
+    return found
+
