@@ -1,4 +1,4 @@
-camdelta startup: supply ramp with the electrodes charged the wrong way
+camdelta startup: supply ramp from discharged electrodes
 
 .param iin=0
 .include ip/integrator_ota.spice

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by readers who worked from the specification and the plan
 alone, with hand analysis and a behavioural model of the ideal loop. A second reading of the plan added three cases
-(R1 to R3). Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose
-test comes with a later part says so.
+(R1 to R3), and a start-up run on the extracted modulator after sign-off added 11a. Each row gives the failing
+case, its severity, the fix and the test or run that covers it. A row whose test comes with a later part says so.
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +96,12 @@ test comes with a later part says so.
      - moderate
      - The bench starts from .ic with inputs and electrodes at 0 V and the reference electrode at 0.35 V.
      - startup_time.
+   * - 11a
+     - Row 11's 0 V start is the fast direction. Electrode current before power-up charges the inputs above
+       0.35 V; cmloop's fixed sinks drain slowly, so +55 nA misses 2 ms at ss.
+     - moderate
+     - Circuit kept; condition stated.
+     - README and datasheet start-up rows.
    * - 12
      - The first plan needed about 50 minutes of CI on 8 cores.
      - moderate

@@ -118,7 +118,7 @@ the lower and higher of those. "Extracted" runs have every block of the modulato
 | gain-boost loop phase margin, weaker side | 80.57 | 80.57 | 83.68 | deg | extracted, boost_phase_margin |
 | comparator offset, 40 mismatch samples at ss and 39 of 40 at ff (sigma 1.06 and 1.73) | | | 4.0 | mV | extracted, comparator bench at commit 594875f |
 | comparator decision time, 1 and 50 mV | 1.716 | 2.338 | 4.479 | ns | extracted, model bench's block run |
-| start-up, inputs within 10 mV of 0.35 V after a 100 us supply ramp, ss | | | 1.2508 | ms | extracted, startup_time |
+| start-up, inputs within 10 mV of 0.35 V after a 100 us supply ramp, electrodes discharged, no electrode current before the ramp, ss | | | 1.2508 | ms | extracted, startup_time |
 | power, analog, idle | | 9.865 | | uW | extracted, total_power |
 | power, logic, routed netlist with a +55 nA conversion's activity | | 0.3521 | | uW | routed netlist, total_power |
 | power, total at 1.2 V | | 10.22 | | uW | total_power |
@@ -159,7 +159,10 @@ Loop gain of the output and input common-mode loops at tt, ss and ff (fully draw
 
 ![start-up](plots/startup.png)
 
-The inputs after a 100 us supply ramp at ss (fully drawn modulator).
+The inputs after a 100 us supply ramp at ss from discharged electrodes (fully drawn modulator). An electrode current
+that flows before the supply is up charges the working electrode above 0.35 V, which the input common-mode loop
+pulls down only with its fixed sinks of about 70 nA per input, so with +55 nA flowing from before power-up the
+start-up at ss fails the specification's 2 ms limit.
 
 ![noise](plots/noise.png)
 
