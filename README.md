@@ -277,18 +277,18 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
 `make check` and prints `signoff/pending`. The CI runs on a clean clone with an empty HOME at commits 868cba1, whose
 figures this README gives, and 79bb76e took 35.6 and 34.5 minutes of wall time on 8 cores and 137.1 and 137.8
-minutes of CPU time (user 135.4 plus sys 1.7 at 868cba1), against a budget of 150. The last CI run, at commit fb10ef9,
-printed the same figures and took 47.4 minutes and 181.6 CPU-minutes (user 179.8 plus sys 1.8), over the budget. The
-circuit, netlists and benches are the same at 868cba1 and fb10ef9 (the commits between them change documents, the
-start-up deck's title line and the layout scripts' code, not the drawn geometry); in the session of that run the
-start-up run alone took 5.2 CPU-minutes against the about 4 of the earlier timing, which points to a slower machine
-and not to longer runs. From the CPU time, a 2-core machine needs at least about 69 minutes, or about 91 at the rate
-of the run at fb10ef9. Its longest runs are the model bench's three (about 19 CPU-minutes at tt, most of it the
-105-cycle channel run), the six transfer runs and the start-up run (about 4 CPU-minutes each) and the 80 dac_charge
-runs (about 15 CPU-seconds each), timed outside CI. The channel's benches simulate the merged netlists of `make
-netlists`: on Magic's netlists, with every finger and dummy a transistor of its own, the same CI took 55.1 minutes
-and 240.1 CPU-minutes (commit 5cb2f64). The rows that this drawing added run in the core configuration: the input
-common-mode loop's margin (three AC runs of under 30 CPU-seconds, and its planted fault reruns them), the bias
+minutes of CPU time (user 135.4 plus sys 1.7 at 868cba1), against a budget of 150. The last CI run, at commit
+fb10ef9, printed the same figures and took 47.4 minutes and 181.6 CPU-minutes (user 179.8 plus sys 1.8), over the
+budget. The circuit, netlists and benches are the same at 868cba1 and fb10ef9 (the commits between them change
+documents, the start-up deck's title line and the layout scripts' code, not the drawn geometry); in the session of
+that run the start-up run alone took 5.2 CPU-minutes against the about 4 of the earlier timing, which points to a
+slower machine and not to longer runs. From the CPU time, a 2-core machine needs at least about 69 minutes, or about
+91 at the rate of the run at fb10ef9. Its longest runs are the model bench's three (about 19 CPU-minutes at tt, most
+of it the 105-cycle channel run), the six transfer runs and the start-up run (about 4 CPU-minutes each) and the 80
+dac_charge runs (about 15 CPU-seconds each), timed outside CI. The channel's benches simulate the merged netlists of
+`make netlists`: on Magic's netlists, with every finger and dummy a transistor of its own, the same CI took 55.1
+minutes and 240.1 CPU-minutes (commit 5cb2f64). The rows that this drawing added run in the core configuration: the
+input common-mode loop's margin (three AC runs of under 30 CPU-seconds, and its planted fault reruns them), the bias
 block's reference currents (three operating points of a few seconds) and the comparator's two rows, which read one
 run of the comparator bench at each corner (about 1.5 to 3 CPU-minutes each). The project's own rows input_noise_low
 and integrator_cm_error read figures of the noise and integrator_loop benches, which CI runs anyway, so they add no
