@@ -579,3 +579,13 @@ strobe edge at 1.553 ms, at reltol 3e-4 and at abstol 1 pA. At reltol 2e-4 (226 
 tolerance of 1e-16 it completed, with the same window mean (0.2083 % FS). The transfer and start-up decks and the
 model bench's first channel setting now use reltol 2e-4, and all six transfer runs and the three start-up runs
 complete with it.
+
+TopVia2 cuts outside TopMetal2 in Cint
+--------------------------------------
+
+Each Cint unit rises to its TopMetal2 bus through a 12 by 4 um field of TopVia2 cuts, but each bus stopped 2 um
+past the centre of its last unit, so at that end of each of the four buses two columns of cuts (16 cuts in all)
+lay wholly outside TopMetal2, on TopMetal1 only. The kit's DRC deck, which signoff runs, reported nothing: its
+TV2.d rule measures the TopMetal2 enclosure of a cut and does not test that the cut lies inside TopMetal2. The
+cut field now draws TopMetal1 and TopMetal2 over its whole box, which adds 16 um2 of TopMetal2 at each bus end and
+lowers the extracted inp-outn and inn-outp wiring capacitance by 0.44 fF each (``signoff extract`` on the cell).

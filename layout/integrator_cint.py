@@ -19,7 +19,9 @@ TOPVIA2_ENCLOSURE = 0.5
 
 
 def topvia2(canvas, x1, y1, x2, y2):
-    """TopVia2 cuts filling a box that TopMetal1 and TopMetal2 both cover."""
+    """TopVia2 cuts filling a box, with TopMetal1 and TopMetal2 drawn over the whole box."""
+    canvas.rect("TopMetal1", x1, y1, x2, y2)
+    canvas.rect("TopMetal2", x1, y1, x2, y2)
     pitch = TOPVIA2 + TOPVIA2_SPACE
     inner = (x1 + TOPVIA2_ENCLOSURE, y1 + TOPVIA2_ENCLOSURE, x2 - TOPVIA2_ENCLOSURE, y2 - TOPVIA2_ENCLOSURE)
     columns = int((inner[2] - inner[0] - TOPVIA2) / pitch + 1e-6) + 1

@@ -124,8 +124,8 @@ Matching in Cint
 The eight 6.25 pF units stand in two rows of four, BAAB under ABBA, so both capacitors have their centroid at the
 middle of the array. Each row's bottom plates drop onto two Metal4 buses under the row, and its top plates rise to
 two TopMetal2 buses over it. The rows swap the places of the A and B buses, and vertical lines join the rows at
-the sides, A on the left and B on the right. In the extracted cell (``signoff extract``) the wiring adds 22.7 fF
-from inp to outn and 21.3 fF from inn to outp, 100 fF between the two inputs and 70 fF between the two outputs.
+the sides, A on the left and B on the right. In the extracted cell (``signoff extract``) the wiring adds 22.3 fF
+from inp to outn and 20.9 fF from inn to outp, 100 fF between the two inputs and 70 fF between the two outputs.
 
 Matching in the DAC
 -------------------
