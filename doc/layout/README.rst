@@ -34,7 +34,7 @@ Cells
      - two rows of four, BAAB under ABBA, bottom plates to Metal4 buses under the rows, top plates to TopMetal2
        buses over them
      - 37033
-     - 625.4
+     - 624.6
    * - integrator_reset
      - seven small MOS
      - nmos row, gate channel, pmos row, with substrate and well ties
@@ -76,8 +76,8 @@ Cells
 
 The pictures in this folder show the cells as drawn. Areas and wiring capacitances are signoff's CELL.area_um2
 and CELL.wiring_fF from ``signoff run signoff/camdelta_core.toml`` in the CI run at commit 5cb2f64, 198,674 um2
-for the seven cells together. The couplings and node wirings quoted below are from ``signoff extract`` on the
-same drawings.
+for the seven cells together, except Cint's wiring, which is from the CI run at commit 67e069e. The couplings and
+node wirings quoted below are from ``signoff extract`` on the same drawings, Cint's on the drawing of 67e069e.
 
 Matching in the OTA
 -------------------

@@ -24,7 +24,7 @@ and a tri-level return-to-open PWM current DAC clocked at 160 kHz closes the loo
 
 ## Results
 
-Every figure in the extracted columns comes from the CI run on a clean clone (`bash .ci/run` at commit 868cba1,
+Every figure in the extracted columns comes from the CI run on a clean clone (`bash .ci/run` at commit 67e069e,
 which runs `signoff run` on both configurations in `signoff/`), unless the row names another run. Every block of
 the modulator is drawn and extracted (capacitance only): the rows of `signoff/camdelta.toml` simulate the merged
 netlists of `make netlists`, and the core's rows Magic's extraction as written. The schematic column is from
@@ -55,9 +55,9 @@ bench's own block runs at that corner.
 | integrator output common mode less vocm, DC with the reset open (integrator_cm_error, the project's own row) | within 2.5 mV | -1.13 | 0.16 | 1.36 | -1.18 / -0.84 / 1.35 | met |
 | input settled within 10 mV after a 100 us supply ramp, electrodes discharged, no electrode current before the ramp (startup_time) | at most 2 ms | | 1.2508 | | 1.3657 / 1.2158 / 2.9657 | met |
 | total power at 1.2 V (total_power): analog from transistors plus the routed logic | at most 22 uW | 10.22 | | | | met |
-| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 74.49 | 74.69 | 74.57 | | met (stretch met) |
+| SNDR, 1 to 20 Hz, -6 dBFS sine at 2.594 Hz, noise on, model (sndr, sndr_stretch) | at least 66 dB (72 stretch) | 74.59 | 74.74 | 74.10 | | met (stretch met) |
 | model against transistors, mean code at +55 nA over 96 samples after 8 (model_agreement) | at most 1 % FS | 0 | 0.2604 | 0 | | met |
-| SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 16.60 | 15.59 | 13.13 | | met (stretch) |
+| SQNR over the single-bit loop, noise off, model (sqnr_advantage, stretch) | at least 12 dB | 14.84 | 15.03 | 14.11 | | met (stretch) |
 | failed checks of the logic's self-checking bench (logic_failures) | 0 | 0 | | | | met |
 | unknown outputs after reset in Icarus (logic_reset_unknowns) | 0 | 0 | | | | met |
 | routing DRC and antenna violations of the stock flow (flow_violations) | 0 | 0 | | | | met |
@@ -71,17 +71,19 @@ schematics the run at ff left the 10 mV band once more at 2.97 ms and ended 1.7 
 same run at ff settles at 0.87 ms (`signoff sim` of the start-up at commit 555f03d). The cause on the schematics has
 not been looked into.
 
-The core rows are from the core configuration in the same CI run. The slack rows are printed at tt because the
-flow bench times the routed logic itself at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The
-logic's power is the routed netlist's power report at the typical Liberty with the activity of a +55 nA conversion,
-so the ss and ff total is not given. The model's SQNR is 79.68, 77.48 and 77.75 dB at tt, ss and ff, and the
-single-bit loop's 63.08, 61.89 and 64.62 dB. The transistor channel's mean code at +55 nA over the 96 samples is
-4.41667 at every corner, and the model's 4.41667, 4.39583 and 4.41667. The model bench's channel run completed
-at its first settings (reltol 2e-4, see `doc/failures.rst`) at every corner. The electrode pole is 16.08, 14.96
-and 18.03 us at tt, ss and ff (plan: at most 20 us), and the peak integrator swing during the transfer runs is
-0.458 V differential (ff, +55 nA). On the fully drawn modulator the input common-mode loop's margin at ss is about
-5 degrees lower than on the schematic, because of the wiring on its first stage's output n1 (see
-`doc/failures.rst`, "Drawing the input common-mode loop").
+The core rows are from the core configuration in the same CI run. The slack rows are printed at tt because the flow
+bench times the routed logic itself at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The logic's
+power is the routed netlist's power report at the typical Liberty with the activity of a +55 nA conversion, so the
+ss and ff total is not given. The model's SQNR is 79.40, 76.96 and 78.22 dB at tt, ss and ff, and the single-bit
+loop's 64.56, 61.93 and 64.10 dB. These figures move by a dB or two with small changes of the model's parameters:
+at ff the model bench at commit 2ed35c2 (`signoff sim`) read a positive DAC pulse charge of 0.2696 fC against
+0.2724 fC in the CI run at 67e069e, and an SQNR advantage of 13.13 against 14.11 dB. The transistor channel's mean
+code at +55 nA over the 96 samples is 4.41667 at every corner, and the model's 4.41667, 4.39583 and 4.41667. The
+model bench's channel run completed at its first settings (reltol 2e-4, see `doc/failures.rst`) at every corner.
+The electrode pole is 16.08, 14.96 and 18.03 us at tt, ss and ff (plan: at most 20 us), and the peak integrator
+swing during the transfer runs is 0.458 V differential (ff, +55 nA). On the fully drawn modulator the input
+common-mode loop's margin at ss is about 5 degrees lower than on the schematic, because of the wiring on its first
+stage's output n1 (see `doc/failures.rst`, "Drawing the input common-mode loop").
 
 Four planted faults are caught, each in a copy of the project. Three run in every CI run. The fourth, aimed at a
 model row, reruns the model bench at three corners, 19 CPU-minutes at tt on the fully drawn modulator (`signoff sim` at commit 555f03d), and CI
@@ -101,7 +103,7 @@ drawn loop.
 | the DAC code formed from the accumulator's old value, d[n] = s[n-1] + q[n] (`tests/faults/predictor_dac_code_from_old_accumulator.patch`) | logic | logic_failures |
 | the common-mode loop's sink on inn instanced and drawn as the half-size bias chain (`tests/faults/cmloop_sink_from_bias_chain.patch`), a differential input current that the model does not carry (the noise bench's DC error: -21.9 nA on each input at tt) | circuit, aimed at a model figure, release only | model_agreement: 44.53, 46.35 and 42.19 % FS at tt, ss and ff in the release run at commit 1c46864 (transistor mean code 0.854, 0.688 and 1.021 against the model's 4.417, 4.396 and 4.396), and 44.53 % FS at tt at commit af670d5 |
 
-In the CI run at commit 868cba1 both configurations end SIGNOFF PASS, with the three faults of CI caught, and
+In the CI run at commit 67e069e both configurations end SIGNOFF PASS, with the three faults of CI caught, and
 `signoff/pending` holds no row.
 
 ## Layout of the core
@@ -275,25 +277,23 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `make input-offset`, `make comparator-offset` | 40 fixed-seed mismatch samples of the input offset current at tt and of the comparator's offset at ss and ff |
 
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
-`make check` and prints `signoff/pending`. The CI runs on a clean clone with an empty HOME at commits 868cba1, whose
-figures this README gives, and 79bb76e took 35.6 and 34.5 minutes of wall time on 8 cores and 137.1 and 137.8
-minutes of CPU time (user 135.4 plus sys 1.7 at 868cba1), against a budget of 150. The last CI run, at commit
-fb10ef9, printed the same figures and took 47.4 minutes and 181.6 CPU-minutes (user 179.8 plus sys 1.8), over the
-budget. The circuit, netlists and benches are the same at 868cba1 and fb10ef9 (the commits between them change
-documents, the start-up deck's title line and the layout scripts' code, not the drawn geometry); in the session of
-that run the start-up run alone took 5.2 CPU-minutes against the about 4 of the earlier timing, which points to a
-slower machine and not to longer runs. From the CPU time, a 2-core machine needs at least about 69 minutes, or about
-91 at the rate of the run at fb10ef9. Its longest runs are the model bench's three (about 19 CPU-minutes at tt, most
-of it the 105-cycle channel run), the six transfer runs and the start-up run (about 4 CPU-minutes each) and the 80
-dac_charge runs (about 15 CPU-seconds each), timed outside CI. The channel's benches simulate the merged netlists of
-`make netlists`: on Magic's netlists, with every finger and dummy a transistor of its own, the same CI took 55.1
+`make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME, at commit 67e069e,
+whose figures this README gives, took 18.1 minutes of wall time on 8 cores and 69.0 minutes of CPU time (user 68.1
+plus sys 0.8), against a budget of 150. The same work has taken very different CPU times on machines of this kind:
+137.1 CPU-minutes at commit 868cba1 and 181.6 at fb10ef9, over the budget, with the same circuit, netlists and
+benches (67e069e differs from them only in Cint's TopMetal2), so whether CI stays within the budget depends on the
+machine. From the CPU time, a 2-core machine needs at least about 35 minutes at the rate of the run at 67e069e and
+about 91 at that of fb10ef9. Its longest runs are the model bench's three (about 19 CPU-minutes at tt, most of it
+the 105-cycle channel run), the six transfer runs and the start-up run (about 4 CPU-minutes each) and the 80
+dac_charge runs (about 15 CPU-seconds each), timed outside CI. The channel's benches simulate the merged netlists
+of `make netlists`: on Magic's netlists, with every finger and dummy a transistor of its own, the same CI took 55.1
 minutes and 240.1 CPU-minutes (commit 5cb2f64). The rows that this drawing added run in the core configuration: the
-input common-mode loop's margin (three AC runs of under 30 CPU-seconds, and its planted fault reruns them), the bias
-block's reference currents (three operating points of a few seconds) and the comparator's two rows, which read one
-run of the comparator bench at each corner (about 1.5 to 3 CPU-minutes each). The project's own rows input_noise_low
-and integrator_cm_error read figures of the noise and integrator_loop benches, which CI runs anyway, so they add no
-CPU time. The transfer and start-up decks run at reltol 2e-4 (see `doc/failures.rst`), and the 100 ns clock edges
-and the shorter dac_charge run each save about a tenth of their benches' time.
+input common-mode loop's margin (three AC runs of under 30 CPU-seconds, and its planted fault reruns them), the
+bias block's reference currents (three operating points of a few seconds) and the comparator's two rows, which read
+one run of the comparator bench at each corner (about 1.5 to 3 CPU-minutes each). The project's own rows
+input_noise_low and integrator_cm_error read figures of the noise and integrator_loop benches, which CI runs
+anyway, so they add no CPU time. The transfer and start-up decks run at reltol 2e-4 (see `doc/failures.rst`), and
+the 100 ns clock edges and the shorter dac_charge run each save about a tenth of their benches' time.
 
 ## Repository
 

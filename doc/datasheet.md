@@ -86,7 +86,7 @@ is reset. The reset opens at a slot 0, and the first decision comes at the end o
 
 ## Electrical characteristics
 
-Each figure comes from the CI run on a clean clone at commit 868cba1 (`bash .ci/run`), except where its source
+Each figure comes from the CI run on a clean clone at commit 67e069e (`bash .ci/run`), except where its source
 names another run. The three values are at tt, ss and ff where a figure is taken at every corner; min and max are
 the lower and higher of those. "Extracted" runs have every block of the modulator extracted from its layout
 (capacitance only), with each device's parallel fingers merged.
@@ -102,10 +102,10 @@ the lower and higher of those. "Extracted" runs have every block of the modulato
 | DAC gain error, the same samples | -0.63 | | 0.32 | % | extracted, dac_charge |
 | input offset current, 40 mismatch samples at tt (sigma 0.262) | -0.604 | 0.064 | 0.488 | nA | extracted, `make input-offset` at commit 0648107 |
 | input-referred noise, 1 to 20 Hz (.noise estimate, DAC held on) | 1.148 | 1.170 | 1.188 | pA/rtHz | extracted, input_noise and input_noise_low |
-| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 74.49 | 74.49 | 74.69 | dB | model |
-| SQNR, noise off, the same sine | 77.48 | 79.68 | 79.68 | dB | model |
-| SQNR of the single-bit loop at the same comparator rate | 61.89 | 63.08 | 64.62 | dB | model |
-| SQNR advantage over the single-bit loop | 13.13 | 16.60 | 16.60 | dB | model |
+| SNDR, 1 to 20 Hz, -6 dBFS sine, noise on | 74.10 | 74.59 | 74.74 | dB | model |
+| SQNR, noise off, the same sine | 76.96 | 79.40 | 79.40 | dB | model |
+| SQNR of the single-bit loop at the same comparator rate | 61.93 | 64.56 | 64.56 | dB | model |
+| SQNR advantage over the single-bit loop | 14.11 | 14.84 | 15.03 | dB | model |
 | model against transistors, mean code at +55 nA over 96 samples | | 0 | 0.2604 | % FS | model and extracted, model_agreement |
 | integrator DC gain | 74.83 | 87.33 | 88.12 | dB | extracted, model bench's block run |
 | integrator linear swing per side (6 dB gain drop), lower of both directions | 0.3227 | 0.3674 | 0.459 | V | extracted, model bench's block run |
