@@ -13,28 +13,6 @@ SIDE = 2.2
 # A units are inp to outn, B units inn to outp, two rows in common centroid
 ORDER = ["BAAB", "ABBA"]
 
-TOPVIA2 = 0.9
-TOPVIA2_SPACE = 1.06
-TOPVIA2_ENCLOSURE = 0.5
-
-
-def topvia2(canvas, x1, y1, x2, y2):
-    """TopVia2 cuts filling a box, with TopMetal1 and TopMetal2 drawn over the whole box."""
-    canvas.rect("TopMetal1", x1, y1, x2, y2)
-    canvas.rect("TopMetal2", x1, y1, x2, y2)
-    pitch = TOPVIA2 + TOPVIA2_SPACE
-    inner = (x1 + TOPVIA2_ENCLOSURE, y1 + TOPVIA2_ENCLOSURE, x2 - TOPVIA2_ENCLOSURE, y2 - TOPVIA2_ENCLOSURE)
-    columns = int((inner[2] - inner[0] - TOPVIA2) / pitch + 1e-6) + 1
-    rows = int((inner[3] - inner[1] - TOPVIA2) / pitch + 1e-6) + 1
-    start_x = round(((x1 + x2) - (columns * pitch - TOPVIA2_SPACE)) / 2, 3)
-    start_y = round(((y1 + y2) - (rows * pitch - TOPVIA2_SPACE)) / 2, 3)
-    for i in range(columns):
-        for j in range(rows):
-            x = round(start_x + i * pitch, 3)
-            y = round(start_y + j * pitch, 3)
-            canvas.rect("TopVia2", x, y, x + TOPVIA2, y + TOPVIA2)
-
-
 def draw(layout):
     canvas = Canvas(layout, "integrator_cint")
     pitch = UNIT + 1.2 + GAP
@@ -72,7 +50,7 @@ def draw(layout):
         x = bottom.center().x
         y = bus_ys[(row, side)]
         via(canvas, x - 4.0, y - BUS / 2, x + 4.0, y + BUS / 2, "Metal4", "Metal5")
-        topvia2(canvas, x - 6.0, y - TOP_BUS / 2, x + 6.0, y + TOP_BUS / 2)
+        via(canvas, x - 6.0, y - TOP_BUS / 2, x + 6.0, y + TOP_BUS / 2, "TopMetal1", "TopMetal2")
 
     # join the rows at the sides
     for side, x in join_x.items():

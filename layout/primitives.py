@@ -34,7 +34,7 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # cut layer between each metal and the next, with size, space and the
 # enclosure that both metals keep around it
@@ -44,6 +44,7 @@ CUTS = {
     "Metal3": ("Via3", 0.19, 0.29, 0.05),
     "Metal4": ("Via4", 0.19, 0.29, 0.05),
     "Metal5": ("TopVia1", 0.42, 0.42, 0.1),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
 }
 TOPVIA1_TOP_ENCLOSURE = 0.42
 
