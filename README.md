@@ -279,21 +279,23 @@ last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 From `make layout-png` on, these are recorded runs, not part of CI. `.ci/run` checks that every tool is there, runs
 `make check` and prints `signoff/pending`. The last CI run on a clean clone with an empty HOME, at commit 67e069e,
 whose figures this README gives, took 18.1 minutes of wall time on 8 cores and 69.0 minutes of CPU time (user 68.1
-plus sys 0.8), against a budget of 150. The same work has taken very different CPU times on machines of this kind:
-137.1 CPU-minutes at commit 868cba1 and 181.6 at fb10ef9, over the budget, with the same circuit, netlists and
-benches (67e069e differs from them only in Cint's TopMetal2), so whether CI stays within the budget depends on the
-machine. From the CPU time, a 2-core machine needs at least about 35 minutes at the rate of the run at 67e069e and
-about 91 at that of fb10ef9. Its longest runs are the model bench's three (about 19 CPU-minutes at tt, most of it
-the 105-cycle channel run), the six transfer runs and the start-up run (about 4 CPU-minutes each) and the 80
-dac_charge runs (about 15 CPU-seconds each), timed outside CI. The channel's benches simulate the merged netlists
-of `make netlists`: on Magic's netlists, with every finger and dummy a transistor of its own, the same CI took 55.1
-minutes and 240.1 CPU-minutes (commit 5cb2f64). The rows that this drawing added run in the core configuration: the
-input common-mode loop's margin (three AC runs of under 30 CPU-seconds, and its planted fault reruns them), the
-bias block's reference currents (three operating points of a few seconds) and the comparator's two rows, which read
-one run of the comparator bench at each corner (about 1.5 to 3 CPU-minutes each). The project's own rows
-input_noise_low and integrator_cm_error read figures of the noise and integrator_loop benches, which CI runs
-anyway, so they add no CPU time. The transfer and start-up decks run at reltol 2e-4 (see `doc/failures.rst`), and
-the 100 ns clock edges and the shorter dac_charge run each save about a tenth of their benches' time.
+plus sys 0.8), against a budget of 150. The run at commit dd714f7, whose layout script draws the same Cint shape
+for shape, printed the same figures in 21.1 minutes and 81.6 CPU-minutes (user 80.6 plus sys 1.0). The same work
+has taken very different CPU times on machines of this kind: 137.1 CPU-minutes at commit 868cba1 and 181.6 at
+fb10ef9, over the budget, with the same circuit, netlists and benches (67e069e differs from them only in Cint's
+TopMetal2), so whether CI stays within the budget depends on the machine. From the CPU time, a 2-core machine needs
+at least about 35 minutes at the rate of the run at 67e069e and about 91 at that of fb10ef9. Its longest runs are
+the model bench's three (about 19 CPU-minutes at tt, most of it the 105-cycle channel run), the six transfer runs
+and the start-up run (about 4 CPU-minutes each) and the 80 dac_charge runs (about 15 CPU-seconds each), timed
+outside CI. The channel's benches simulate the merged netlists of `make netlists`: on Magic's netlists, with every
+finger and dummy a transistor of its own, the same CI took 55.1 minutes and 240.1 CPU-minutes (commit 5cb2f64). The
+rows that this drawing added run in the core configuration: the input common-mode loop's margin (three AC runs of
+under 30 CPU-seconds, and its planted fault reruns them), the bias block's reference currents (three operating
+points of a few seconds) and the comparator's two rows, which read one run of the comparator bench at each corner
+(about 1.5 to 3 CPU-minutes each). The project's own rows input_noise_low and integrator_cm_error read figures of
+the noise and integrator_loop benches, which CI runs anyway, so they add no CPU time. The transfer and start-up
+decks run at reltol 2e-4 (see `doc/failures.rst`), and the 100 ns clock edges and the shorter dac_charge run each
+save about a tenth of their benches' time.
 
 ## Repository
 
